@@ -1,0 +1,77 @@
+# ==============================================================================
+# Makefile -- doudel build, main run and tests
+# ==============================================================================
+
+SHELL   := /bin/bash
+CONFIG  := signoff/doudel.toml
+export TMPDIR := /tmp
+
+RTL     := $(wildcard rtl/*.sv)
+KIT     := $(PDK_ROOT)/ihp-sg13g2
+
+.PHONY: all build logic test test-tcl test-rtl signoff clean \
+        hold settle weights alternate extremes
+
+# ------------------------------------------------------------------------------
+# Main job: one typical-corner sine run of the transistor converter
+# ------------------------------------------------------------------------------
+
+all: build
+	signoff sim $(CONFIG) sine --corner typ
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+build: logic spice/dac_array.spice
+
+logic: build/sar_logic.spice
+
+build/sar_logic.v: $(RTL) synth/synth.tcl
+	@mkdir -p build
+	yosys -q -c synth/synth.tcl
+
+build/sar_logic.spice: build/sar_logic.v synth/netlist_spice.tcl
+	tclsh synth/netlist_spice.tcl build/sar_logic.v $@
+
+spice/dac_array.spice: spice/dac_array.tcl
+	tclsh spice/dac_array.tcl > $@.new && mv $@.new $@
+
+# ------------------------------------------------------------------------------
+# Tests (what CI runs)
+# ------------------------------------------------------------------------------
+
+test: build test-tcl test-rtl signoff
+
+test-tcl:
+	tclsh tests/all.tcl
+
+test-rtl: build/sar_logic.v
+	tests/rtl/run
+
+signoff: build
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Recorded runs outside CI
+# ------------------------------------------------------------------------------
+
+hold:
+	signoff sim $(CONFIG) hold --corner fast
+	signoff sim $(CONFIG) hold --corner fast --at vdd=1.08
+
+settle:
+	signoff sim $(CONFIG) settle --corner slow
+
+weights:
+	for corner in typ slow fast; do signoff sim $(CONFIG) weights --corner $$corner; done
+
+alternate: build
+	for corner in slow fast; do signoff sim $(CONFIG) alternate --corner $$corner; done
+
+extremes: build
+	for corner in typ slow fast; do signoff sim $(CONFIG) static --corner $$corner --at extremes=1; done
+
+clean:
+	rm -rf build

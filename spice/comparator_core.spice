@@ -1,0 +1,149 @@
+* ==============================================================================
+* comparator_core.spice -- time-domain comparator core
+* ==============================================================================
+* Junction areas follow the kit's cells: one 0.34 um diffusion strip a finger,
+* as = w*0.34u and ps = 2*(w+0.34u); multi-finger devices count the shared
+* strips once (ng+1 strips, source strips on the outside).
+
+* ------------------------------------------------------------------------------
+* Starved stage, output falling at launch
+* ------------------------------------------------------------------------------
+* The starver sits next to the output, so the node between it and the switch
+* can only leak to VSS while idle and the first launch sees no charge sharing.
+.subckt comparator_core_nstage IN OUT NBDN VDD VSS
+XMP     OUT  IN    VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ unstarved reset pull-up
+XMN     X    IN    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum switch, rail side
+XMS     OUT  NBDN  X    VSS  sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ starver, one finger of the NBDN diode
+XCW     OUT  VSS   cparasitic c=0.5f                                                                     $ wire, about 10 um of Metal1
+.ends comparator_core_nstage
+
+* ------------------------------------------------------------------------------
+* Starved stage, output rising at launch
+* ------------------------------------------------------------------------------
+.subckt comparator_core_pstage IN OUT NBUP VDD VSS
+XMP     Y    IN    VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ switch, rail side
+XMS     OUT  NBUP  Y    VDD  sg13_lv_pmos w=0.3u  l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ starver, one finger of the NBUP diode
+XMN     OUT  IN    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unstarved reset pull-down
+XCW     OUT  VSS   cparasitic c=0.5f                                                                     $ wire, about 10 um of Metal1
+.ends comparator_core_pstage
+
+* ------------------------------------------------------------------------------
+* Small gates
+* ------------------------------------------------------------------------------
+.subckt comparator_core_inv A Y VDD VSS
+XMP     Y    A     VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum, about balanced
+XMN     Y    A     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum
+.ends comparator_core_inv
+
+.subckt comparator_core_nand A B Y VDD VSS
+XMPA    Y    A     VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+XMPB    Y    B     VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+XMNA    Y    A     X    VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ doubled for the stack
+XMNB    X    B     VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ doubled for the stack
+.ends comparator_core_nand
+
+* Transmission gate, on while EN is high and ENB low.
+.subckt comparator_core_tgate A Y EN ENB VDD VSS
+XMN     A    EN    Y    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum, passes slow edges only
+XMP     A    ENB   Y    VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum
+.ends comparator_core_tgate
+
+* ------------------------------------------------------------------------------
+* Core
+* ------------------------------------------------------------------------------
+.subckt comparator_core T LAUNCH CUR0 CUR1 CUR2 CUR3 INV0 INV1 INV2 OUT VDD VSS
+
+* Voltage-controlled current source
+* MIN is the only device on T. Its drain is cut from the mirror and held at VSS
+* between decisions, so it draws nothing and every launch starts alike.
+XMIN    ND    T     VSS   VSS  sg13_lv_nmos w=0.15u l=6u    ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ 0.9 um2 of gate, strong inversion at 0.5 V
+XMSW    NA    EN    ND    VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ cut switch, Vds a few mV
+XMCLD   ND    ENB   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ input drain clamp
+XMPD    NA    NA    VDD   VDD  sg13_lv_pmos w=2.4u  l=1u    ng=16 as=0.459p ad=0.408p ps=8.82u  pd=7.84u   $ input diode, 16 unit fingers
+XMCLA   NA    EN    VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ mirror gate clamp
+
+* CUR units, 1/16 of the input diode each, summed into the NBDN diode
+XMU0    NBDN  NA    VDD   VDD  sg13_lv_pmos w=2.4u  l=1u    ng=16 as=0.459p ad=0.408p ps=8.82u  pd=7.84u   $ base of 16 units, always on
+XMU1    U1    NA    VDD   VDD  sg13_lv_pmos w=0.15u l=1u    ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ one unit
+XMU2    U2    NA    VDD   VDD  sg13_lv_pmos w=0.3u  l=1u    ng=2  as=0.102p ad=0.051p ps=1.96u  pd=0.98u   $ two units
+XMU3    U3    NA    VDD   VDD  sg13_lv_pmos w=0.6u  l=1u    ng=4  as=0.153p ad=0.102p ps=2.94u  pd=1.96u   $ four units
+XMU4    U4    NA    VDD   VDD  sg13_lv_pmos w=1.2u  l=1u    ng=8  as=0.255p ad=0.204p ps=4.90u  pd=3.92u   $ eight units
+XMK1    U1    CUR0  NBDN  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ unit switch, a few mV at full current
+XMK2    U2    CUR1  NBDN  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ unit switch
+XMK3    U3    CUR2  NBDN  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ unit switch
+XMK4    U4    CUR3  NBDN  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ unit switch
+
+* NMOS bias, and the PMOS bias mirrored from it at half the current
+XMND    NBDN  NBDN  VSS   VSS  sg13_lv_nmos w=3u    l=1u    ng=10 as=0.612p ad=0.510p ps=7.68u pd=6.40u   $ ten starver fingers
+XMCLN   NBDN  ENB   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ bias clamp
+XMNU    NBUP  NBDN  VSS   VSS  sg13_lv_nmos w=1.5u  l=1u    ng=5  as=0.306p ad=0.306p ps=3.84u pd=3.84u   $ five fingers, half of XMND
+XMPU    NBUP  NBUP  VDD   VDD  sg13_lv_pmos w=1.5u  l=1u    ng=5  as=0.306p ad=0.306p ps=3.84u pd=3.84u   $ five starver fingers
+XMCLP   NBUP  EN    VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ bias clamp
+XCWA    NA    VSS   cparasitic c=2f                                                                        $ mirror gate line, about 40 um
+XCWN    NBDN  VSS   cparasitic c=3f                                                                        $ bias line along the chain, about 60 um
+XCWP    NBUP  VSS   cparasitic c=3f                                                                        $ bias line along the chain, about 60 um
+
+* Enable: the source runs from launch until the latch is set
+XGEN    LAUNCH QB   ENB   VDD  VSS  comparator_core_nand
+XIEN    ENB   EN    VDD   VSS  comparator_core_inv
+
+* Starved chain: dummy, four fixed pairs, segments of 1, 3 and 7 pairs, dummy
+XSD0    VDD   D0    NBUP  VDD  VSS  comparator_core_pstage
+XS01    LAUNCH C01   NBDN  VDD  VSS  comparator_core_nstage
+XS02    C01   C02   NBUP  VDD  VSS  comparator_core_pstage
+XS03    C02   C03   NBDN  VDD  VSS  comparator_core_nstage
+XS04    C03   C04   NBUP  VDD  VSS  comparator_core_pstage
+XS05    C04   C05   NBDN  VDD  VSS  comparator_core_nstage
+XS06    C05   C06   NBUP  VDD  VSS  comparator_core_pstage
+XS07    C06   C07   NBDN  VDD  VSS  comparator_core_nstage
+XS08    C07   C08   NBUP  VDD  VSS  comparator_core_pstage
+
+XS09    C08   C09   NBDN  VDD  VSS  comparator_core_nstage
+XS10    C09   C10   NBUP  VDD  VSS  comparator_core_pstage
+XTA0    C08   M0    INVB0 INV0  VDD  VSS  comparator_core_tgate
+XTA1    C10   M0    INV0  INVB0 VDD  VSS  comparator_core_tgate
+
+XS11    M0    C11   NBDN  VDD  VSS  comparator_core_nstage
+XS12    C11   C12   NBUP  VDD  VSS  comparator_core_pstage
+XS13    C12   C13   NBDN  VDD  VSS  comparator_core_nstage
+XS14    C13   C14   NBUP  VDD  VSS  comparator_core_pstage
+XS15    C14   C15   NBDN  VDD  VSS  comparator_core_nstage
+XS16    C15   C16   NBUP  VDD  VSS  comparator_core_pstage
+XTB0    M0    M1    INVB1 INV1  VDD  VSS  comparator_core_tgate
+XTB1    C16   M1    INV1  INVB1 VDD  VSS  comparator_core_tgate
+
+XS17    M1    C17   NBDN  VDD  VSS  comparator_core_nstage
+XS18    C17   C18   NBUP  VDD  VSS  comparator_core_pstage
+XS19    C18   C19   NBDN  VDD  VSS  comparator_core_nstage
+XS20    C19   C20   NBUP  VDD  VSS  comparator_core_pstage
+XS21    C20   C21   NBDN  VDD  VSS  comparator_core_nstage
+XS22    C21   C22   NBUP  VDD  VSS  comparator_core_pstage
+XS23    C22   C23   NBDN  VDD  VSS  comparator_core_nstage
+XS24    C23   C24   NBUP  VDD  VSS  comparator_core_pstage
+XS25    C24   C25   NBDN  VDD  VSS  comparator_core_nstage
+XS26    C25   C26   NBUP  VDD  VSS  comparator_core_pstage
+XS27    C26   C27   NBDN  VDD  VSS  comparator_core_nstage
+XS28    C27   C28   NBUP  VDD  VSS  comparator_core_pstage
+XS29    C28   C29   NBDN  VDD  VSS  comparator_core_nstage
+XS30    C29   C30   NBUP  VDD  VSS  comparator_core_pstage
+XTC0    M1    S     INVB2 INV2  VDD  VSS  comparator_core_tgate
+XTC1    C30   S     INV2  INVB2 VDD  VSS  comparator_core_tgate
+XSD1    S     D1    NBDN  VDD  VSS  comparator_core_nstage
+
+XII0    INV0  INVB0 VDD   VSS  comparator_core_inv
+XII1    INV1  INVB1 VDD   VSS  comparator_core_inv
+XII2    INV2  INVB2 VDD   VSS  comparator_core_inv
+
+* Latch: set by the chain, cleared while LAUNCH is low
+* QB = not (S or (Q and LAUNCH)); S stops near the threshold once the source is
+* cut, which draws nothing because the other branch of each network is open.
+XMLP1   QB    S     P1    VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ doubled for the stack
+XMLP2   P1    Q     VDD   VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ doubled for the stack
+XMLP3   P1    LAUNCH VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ doubled for the stack
+XMLN1   QB    S     VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum, set input
+XMLN2   QB    Q     N1    VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ doubled for the stack
+XMLN3   N1    LAUNCH VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ doubled for the stack
+XILQ    QB    Q     VDD   VSS  comparator_core_inv
+XIOUT   QB    OUT   VDD   VSS  comparator_core_inv
+
+.ends comparator_core
