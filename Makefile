@@ -10,7 +10,7 @@ RTL     := $(wildcard rtl/*.sv)
 KIT     := $(PDK_ROOT)/ihp-sg13g2
 
 .PHONY: all build logic test test-tcl test-rtl signoff clean \
-        hold settle weights alternate extremes
+        hold settle weights charge alternate extremes
 
 # ------------------------------------------------------------------------------
 # Main job: one typical-corner sine run of the transistor converter
@@ -43,11 +43,12 @@ spice/dac_array.spice: spice/dac_array.tcl
 
 test: build test-tcl test-rtl signoff
 
-test-tcl:
+test-tcl: build/sar_logic.v
 	tclsh tests/all.tcl
 
 test-rtl: build/sar_logic.v
 	tests/rtl/run
+	tests/rtl/run build/sar_logic.v
 
 signoff: build
 	@cat signoff/pending
@@ -62,10 +63,13 @@ hold:
 	signoff sim $(CONFIG) hold --corner fast --at vdd=1.08
 
 settle:
-	signoff sim $(CONFIG) settle --corner slow
+	for corner in typ slow fast; do signoff sim $(CONFIG) settle --corner $$corner; done
 
 weights:
 	for corner in typ slow fast; do signoff sim $(CONFIG) weights --corner $$corner; done
+
+charge:
+	signoff sim $(CONFIG) charge --corner typ
 
 alternate: build
 	for corner in slow fast; do signoff sim $(CONFIG) alternate --corner $$corner; done

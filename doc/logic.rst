@@ -13,7 +13,7 @@ of a conversion, samples the input, launches the comparator for each of the
 ten bits, drives the DAC code, keeps the decisions and presents the result on
 DATA with a one-cycle DONE. It is written in SystemVerilog (``rtl/sar_logic.sv``),
 synthesized by Yosys onto sg13g2_stdcell and simulated in the converter as the
-kit's transistor netlists of its 102 cells.
+kit's transistor netlists of its 102 cells (budget 150).
 
 Every register uses the rising edge. The clock is stopped at the pin in
 power-down, and only the counter, DONE and the release synchroniser are
@@ -54,7 +54,7 @@ decided at the edge that started cycle c.
 ===== ===== ======================= ========================== ===================================
 Cycle SMP   LAUNCH                  Edge R that ends the cycle DAC during the cycle
 ===== ===== ======================= ========================== ===================================
-0     high  low                     DATA and DONE load         10_0000_0000
+0     high  low                     sampling ends              10_0000_0000
 1     low   high in the low phase   DCLK, bit 9 decided        10_0000_0000
 2..10 low   high in the low phase   DCLK, bit 10 - c decided,  bits above j stored, bit j = DEC,
                                     stored bit 11 - c loads    bit 10 - c = 1, bits below 0
@@ -125,92 +125,102 @@ because the pin clock then rises at the release and clocks the synchroniser.
 The first DONE therefore follows the release by 12.5 to 13.5 clock periods,
 and by one period more if the synchroniser loses an edge to the release.
 
-6 Hold race at the stored bits
-------------------------------
+6 Power-down rule for DONE
+--------------------------
 
-Stored bit k is clocked at the edge that ends cycle 11 - k, the same edge at
-which the decision flip-flop moves DEC on to bit k - 1. The stored bit must
-capture DEC before it changes. Both clocks come from identical ICGs on the
-pin clock. Each stored-bit ICG drives a single flip-flop, and DCLK drives the
-decision flip-flop and its wire, so the stored-bit clock is never the later
-one.
+DATA loads and DONE rises at R0 only when cycle 11 has just ended. Both are
+enabled by cycle 11 alone, so a repeated code still gives a DONE every twelve
+cycles, and no edge after a release can load DATA before a complete conversion
+has taken place. The first DONE after a release therefore carries the code of
+the input sampled after that release, and DATA reads 0 until then.
 
-The margin is the decision flip-flop's own delay from DCLK to DEC. The figures
-below are from a one-off transistor run of ``build/sar_logic.spice`` at the
-typical corner (tt, 1.20 V, 25 C, reltol 1e-4), with a kit sg13g2_dfrbpq_1 on
-DCLK standing in for the decision flip-flop and a kit inverter and 3 fF on
-every output. The deck of that run is kept outside the repository.
+7 Constraints for the routed flow
+---------------------------------
 
-=================================================== ===========================
-Quantity                                            Value
-=================================================== ===========================
-DCLK after the stored-bit clock                     17 ps
-DEC change after the stored-bit clock               0.26 to 0.29 ns
-Stored-bit clock rise time, 20 to 80 %              64 ps
-dfrbpq_1 hold requirement at that clock edge        -0.025 ns (typ Liberty)
-                                                    -0.015 ns (fast Liberty)
-                                                    -0.036 ns (slow Liberty)
-=================================================== ===========================
+Stored bit k is clocked at the edge that ends cycle 11 - k. At that same edge
+the decision flip-flop replaces DEC with the decision of bit k - 1, so stored
+bit 9 (and every stored bit after it) must take the old DEC while decision_ff
+overwrites it. The same race exists at the DATA register for bit 0 at R0,
+although DCLK does not pulse there. Both clocks come from identical ICGs on
+the pin clock, and each stored-bit ICG drives one flip-flop, so in the netlist
+the stored-bit clock is not the later one. The routed flow must still check
+it as a hold path.
 
-The hold requirement is negative at the kit's three Liberty corners, so any
-positive DCLK-to-DEC delay captures the right bit. The decision flip-flop
-should still keep that delay above 0.1 ns at the fast corner, to leave room
-for wire skew between DCLK and the stored-bit clocks and for mismatch between
-the ICGs.
+The minimum arrival of DEC at the D pins of the stored-bit and DATA registers
+is to be constrained from decision_ff's fast-corner clock-to-Q delay, taken
+from its transistor simulation, plus the routed delay of its clock input from
+the DCLK pin of sar_logic. With that input delay, the flow's hold slack at the
+fast corner covers the race. The flow is not built yet, so this constraint has
+not been applied or checked.
 
-7 Power
+8 Power
 -------
 
-The estimate below takes the internal energies of the typical Liberty
-(sg13g2_stdcell_typ_1p20V_25C) for every pin event of one steady conversion
-of the synthesized netlist in Icarus (input code 682, activity from the
-testbench's ``+vcd`` option). Each net adds
-1/2 C V^2 per transition, with its fanout pin capacitance, the Liberty wire
-load 0_1k and 5 fF on every output. Input transitions are taken as 0.1 ns.
-The clock, DEC and PD inputs are charged by their drivers outside the block
-and are not counted. The script that adds up the energies was run once and is
-not part of the repository.
+The estimate below is computed from the typical Liberty of the kit
+(sg13g2_stdcell_typ_1p20V_25C), not from a transistor simulation. The
+activity is that of one steady conversion (input code 682) of the synthesized
+netlist in Icarus, written by the testbench's ``+vcd`` option. Every pin
+transition adds the Liberty internal energy at 0.1 ns input transition, and
+every rising output adds C V^2 with its fanout pin capacitance, 1 fF of wire
+and 5 fF on each output port. Leakage is the cell leakage of the Liberty.
+CLK, DEC and PD are driven from outside the block and are not counted. The
+script that adds up the energies is kept outside the repository.
+
+The groups are listed in the table below, at 1.2 MHz (10 us a conversion).
 
 ================================== ===== ============== ========= ============
 Group                              Cells Energy a conv. Leakage   Power
 ================================== ===== ============== ========= ============
-Ungated flip-flops                 7     3.16 pJ        3.6 nW    320 nW
-ICGs                               12    3.72 pJ        4.7 nW    377 nW
-Gated flip-flops                   19    1.44 pJ        9.7 nW    154 nW
-Pin gate and pin clock net         1     1.47 pJ        0.1 nW    147 nW
-Other combinational cells          63    1.63 pJ        6.8 nW    170 nW
-Total                              102   11.42 pJ       24.9 nW   1.17 uW
+Ungated flip-flops                 7     2.77 pJ        3.6 nW    281 nW
+ICGs                               12    3.66 pJ        4.7 nW    371 nW
+Gated flip-flops                   19    0.78 pJ        9.7 nW    87 nW
+Pin gate and pin clock net         1     1.29 pJ        0.1 nW    130 nW
+Other combinational cells          63    1.55 pJ        6.8 nW    161 nW
+Total                              102   10.05 pJ       24.8 nW   1.03 uW
 ================================== ===== ============== ========= ============
 
-The budget of the logic is 1.5 uW. The ungated flip-flops and the ICGs take
-60 % of the total. The pin clock net alone (twelve ICG and two flip-flop clock
-pins, about 75 fF) costs 1.3 pJ a conversion.
+The budget of the logic is 1.5 uW. The seven flip-flops clocked in every
+cycle (two synchroniser, four counter, DONE) cost about 33 fJ a cycle each.
+The clock-pin energy of all flip-flops and ICGs is 4.91 pJ a conversion
+(491 nW), about half of the total.
 
-The same transistor run as in section 6 gives the figures below. The current
-is averaged over the second conversion after a release, with alternating
-decisions.
+9 Transistor check
+------------------
+
+The SPICE netlist was run once in ngspice (``set num_threads=1``, tt,
+1.20 V, 25 C, gear, reltol 1e-4, kit cell netlists, schematic). CLK and PD
+come through kit buffers from 1 ns source edges, and DEC comes from a
+source through 1 kOhm and 5 fF with alternating decisions (bit 9 = 1). Every
+output drives one kit inverter. The deck is kept outside the repository.
+
+The results are given in the table below, with times in clock periods T
+from the start of the run.
 
 =================================================== ===========================
-Quantity (typical corner, schematic)                Value
+Quantity                                            Value
 =================================================== ===========================
-Supply current, steady conversion at 1.2 MHz        905 nA (1.09 uW)
-Supply current with PD high and CLK running         24 nA
-Cells                                               102 (1430 MOS)
-ngspice CPU time for one conversion (12 cycles)     144 s (reltol 1e-4)
-                                                    123 s (default tolerances)
+PD released                                         1.10 T
+First gclk edge (SMP falls, end of cycle 0)         3.50 T
+LAUNCH pulses, rising at F and falling at R         10, from 4.00 T to 13.50 T
+DCLK pulses                                         10, rising 4.50 T to 13.50 T
+DONE high and SMP rises (R0)                        14.50 T to 15.50 T
+DATA after R0                                       682 (10_1010_1010)
+DAC code in each cycle                              as in section 3
+ngspice CPU time, 15.8 T (release and conversion)   209 s
 =================================================== ===========================
 
-8 Build and test
-----------------
+About 160 s of the CPU time falls on the twelve cycles of the conversion.
+
+10 Build and test
+-----------------
 
 The steps below are run from the repository root with PDK_ROOT set.
 
 =========================== ===================================================================
 Step                        Command
 =========================== ===================================================================
-Synthesis                   ``yosys -q -c synth/synth.tcl``
-SPICE netlist               ``tclsh synth/netlist_spice.tcl build/sar_logic.v build/sar_logic.spice``
-Writer tests                ``tclsh synth/netlist_spice.test``
+Synthesis and SPICE netlist ``make logic``
+Writer tests                ``tclsh tests/all.tcl`` (``tests/netlist_spice.test``)
 Known-answer test, RTL      ``tests/rtl/run``
 Known-answer test, netlist  ``tests/rtl/run build/sar_logic.v``
 =========================== ===================================================================
@@ -219,37 +229,62 @@ Synthesis fails if the netlist has more than 150 cells or has lost one of the
 kit cells that the RTL instantiates. The SPICE writer fails on an unknown
 cell, an unconnected pin, an unreadable statement or an assign that would
 join two ports or two constants. Constants are driven by sg13g2_tiehi and
-sg13g2_tielo.
+sg13g2_tielo. The writer test needs ``build/sar_logic.v`` and fails without it.
 
 The known-answer test runs the block around an ideal comparator, whose input
 of code n is (n + 0.5)/1024 of VREF and whose DEC follows each DCLK edge by
-5 ns. DEC is made unknown through cycles 0 and 1. The groups below are checked,
-and the test exits non-zero on any failure.
+5 ns. DEC is made unknown through cycles 0 and 1. The groups below are
+checked, and the test exits non-zero on any failure.
 
 ========= =====================================================================
 Group     Check
 ========= =====================================================================
 sweep     all 1024 codes as consecutive conversions, DATA = n at every DONE
-sequence  DONE every 12 periods and high for one, 10 LAUNCH pulses in low
-          phases and 10 DCLK pulses a conversion, SMP high for one period,
-          DATA changes only with DONE
+repeat    codes 0, 512 and 1023 five times each, a DONE every 12 periods
+sequence  DONE every 12 periods and high for one, a DONE within 15 periods,
+          10 LAUNCH pulses in low phases and 10 DCLK pulses a conversion,
+          SMP high for one period, DATA changes only with DONE
 wake      PD at 20 cycles and phases, release at 20 phases (both clock edges
-          and 1 ps either side), the first DONE carries the input of that
-          conversion, DATA reads 0 until then
+          and 1 ps either side), the first DONE 12.5 to 14.5 periods after
+          the release carries the input set at the release, DATA reads 0
+          until then
 known     no output unknown after PD is first asserted from an unknown state
 powerdown reset values held, no output and no pin-clock edge while PD is high
 ========= =====================================================================
 
-9 Known limitations
--------------------
+Both runs together take about 1 s of CPU (0.7 s for the RTL, 0.3 s for the
+netlist, Icarus 13.0, no waveform dump).
 
-DAC bits that keep their value across an edge can glitch for 0.1 to 0.3 ns
-right after it, because DEC, the counter and the stored bits change within
-the same few hundred picoseconds. The transistor run of section 6 showed such
-pulses on DAC2, DAC3, DAC4, DAC6 and DAC8 with alternating decisions. They end
-long before the next launch, so the DAC settles, but each costs some charge
-from the DAC drivers.
+The test was checked against deliberate faults in copies of
+``rtl/sar_logic.sv``, each run through ``tests/rtl/run`` on the RTL and on
+its synthesized netlist. The results are given in the table below.
+
+=================================================== ========= ====================================
+Fault                                               Result    Groups that fail
+=================================================== ========= ====================================
+DATA bit 0 from a stored register, not DEC          caught    sweep, repeat, wake
+DONE and DATA also at the first edge after release  caught    wake, sequence, known
+Counter reset to cycle 11                           caught    powerdown, wake, sequence, known
+No trial bit for bits 8 to 0                        caught    sweep, repeat, wake
+No trial bit for bit 0                              caught    sweep, repeat, wake
+PD not gating the clock (pin gate a buffer)         caught    powerdown (RTL), synthesis (netlist)
+DONE only when DATA changes                         caught    repeat, sequence
+=================================================== ========= ====================================
+
+Every fault was caught. The pin-gate fault is seen at RTL only through the
+internal pin clock, because the outputs stay in reset. On the netlist it
+stops at synthesis, which asserts the pin gate.
+
+11 Known limitations
+--------------------
+
+DAC bits that keep their value across an edge can glitch right after it,
+because DEC, the counter and the stored bits change within the same few
+hundred picoseconds. The transistor run of section 9 showed pulses shorter
+than 2 ns on DAC1, DAC4, DAC5, DAC6 and DAC7 with alternating decisions. They
+end long before the next launch, so the DAC settles, but each costs some
+charge from the DAC drivers.
 
 The known-answer test checks outputs only at the clock level. It cannot see
-the hold race of section 6 or the DAC glitches, which need the transistor
+the hold race of section 7 or the DAC glitches, which need the transistor
 netlist.

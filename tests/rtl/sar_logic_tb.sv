@@ -41,6 +41,7 @@ module sar_logic_tb;
   // ----------------------------------------------------------------------------
 
   int sweep_failures     = 0;
+  int repeat_failures    = 0;
   int sequence_failures  = 0;
   int wake_failures      = 0;
   int known_checks       = 0;
@@ -171,7 +172,7 @@ module sar_logic_tb;
 
   // A lost DONE must end the run instead of hanging it
   initial begin
-    #((CODES + 4 * RELEASES + 60) * 12 * PERIOD);
+    #((CODES + 4 * RELEASES + 80) * 12 * PERIOD);
     $display("FAIL %0.3f ns: watchdog, the test did not finish", $realtime);
     $display("failures = 1");
     $fatal(1, "sar_logic_tb timed out");
@@ -200,9 +201,20 @@ module sar_logic_tb;
     dclk_pulses   = 0;
   endtask
 
-  // Waits for the next DONE and returns DATA and the time it rose
+  // Waits for the next DONE and returns DATA and the time it rose. A DONE
+  // that does not come within 15 periods counts as a failure.
   task automatic next_result(output logic [9:0] result, output real at);
-    @(posedge DONE);
+    logic seen;
+    seen = 1'b0;
+    fork
+      begin
+        @(posedge DONE);
+        seen = 1'b1;
+      end
+      #(15 * PERIOD);
+    join_any
+    disable fork;
+    if (!seen) report(sequence_failures, "no DONE within 15 periods");
     #1;
     result = DATA;
     at     = $realtime - 1.0;
@@ -216,6 +228,8 @@ module sar_logic_tb;
   real        done_at;
   int         n;
   real        phase;
+  real        last_repeat;
+  int         repeated [3] = '{0, 512, 1023};
 
   string vcd_file;
 
@@ -247,6 +261,20 @@ module sar_logic_tb;
         report(sweep_failures, $sformatf("code %0d read as %0d (%b)", n, result, result));
       n = (i + 1) * 387 % CODES;
       code = n;
+    end
+
+    // The same code five times running, at both ends and mid-scale. DONE must
+    // rise at every R0 although DATA does not change.
+    foreach (repeated[j]) begin
+      code = repeated[j];
+      for (int i = 0; i < 5; i++) begin
+        next_result(result, done_at);
+        if (result !== 10'(repeated[j]))
+          report(repeat_failures, $sformatf("repeat %0d of code %0d read as %0d", i, repeated[j], result));
+        if (i > 0 && (done_at - last_repeat > 12 * PERIOD + TOLERANCE || done_at - last_repeat < 12 * PERIOD - TOLERANCE))
+          report(repeat_failures, $sformatf("code %0d repeated: DONE %0.1f ns after the last", repeated[j], done_at - last_repeat));
+        last_repeat = done_at;
+      end
     end
 
     // Power-down at varied cycles and phases, release at varied phases
@@ -290,14 +318,15 @@ module sar_logic_tb;
 
     // Summary
     $display("sweep: codes = %0d, failures = %0d", CODES, sweep_failures);
+    $display("repeat: codes = %0d, failures = %0d", $size(repeated), repeat_failures);
     $display("sequence: conversions = %0d, failures = %0d", conversions, sequence_failures);
     $display("wake: releases = %0d, failures = %0d", RELEASES + 1, wake_failures);
     $display("known: checks = %0d, unknown_outputs = %0d", known_checks, unknown_outputs);
     $display("powerdown: output_toggles = %0d, clock_toggles = %0d, failures = %0d",
              powerdown_toggles, clock_toggles, powerdown_failures);
-    $display("failures = %0d", sweep_failures + sequence_failures + wake_failures
+    $display("failures = %0d", sweep_failures + repeat_failures + sequence_failures + wake_failures
                                + unknown_outputs + powerdown_failures);
-    if (sweep_failures + sequence_failures + wake_failures + unknown_outputs + powerdown_failures != 0)
+    if (sweep_failures + repeat_failures + sequence_failures + wake_failures + unknown_outputs + powerdown_failures != 0)
       $fatal(1, "sar_logic_tb failed");
     $finish;
   end
