@@ -6,7 +6,8 @@
 .param edge = 1n
 
 vdd    vdd  0 {vdd}
-vref   vref 0 {vref}
+vref   ref_source 0 {vref}
+rref   ref_source vref 10
 
 * ------------------------------------------------------------------------------
 * One copy a bit, each stepping its own bottom plate about 0.5 V
@@ -26,14 +27,15 @@ vdown  down_source 0 pwl(0 0 {tc+0.2u} 0 {tc+0.2u+edge} {vdd} {tc+0.7u} {vdd} {t
 xup    up   up_source   vdd 0 sg13g2_buf_1
 xdown  down down_source vdd 0 sg13g2_buf_1
 
-* The comparator input is a 15 fF stand-in (1 um2 of gate, the plan's largest).
+* The comparator core loads T with LAUNCH low, as between decisions.
 .subckt front SMP D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 VREF VDD VSS level=0.5
 vlevel  source VSS {level}
 rsource source vin {rsource}
 xswitch vin t x SMP VREF VDD VSS sample_switch
 xdac    t x b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 VSS dac_array
 xdriver D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 VREF VSS dac_driver
-xcomparator t VSS cparasitic c=15f
+xcore   t VSS VSS VSS VSS VSS VSS VSS VSS edge VDD VSS comparator_core
+xwire   edge VSS cparasitic c=1f   $ buffer chain input and 20 um of Metal1
 .ends front
 
 *          D0   D1   D2   D3   D4   D5   D6   D7   D8   D9

@@ -9,7 +9,8 @@
 
 # 8.1 um square of cap_cmim (65.6 um2, 99.7 fF at cap_typ). The 65 um2 floor
 # keeps the mid-scale DNL sigma near 0.22 LSB at 1 %/sqrt(area) mismatch.
-set unit_side 8.1u
+set unit_um   8.1
+set unit_side ${unit_um}u
 
 # Units per bit, MSB array (bits 9 to 5 on T) then LSB array (bits 4 to 0 on X)
 set units {9 16 8 8 7 4 6 2 5 1 4 16 3 8 2 4 1 2 0 1}
@@ -20,6 +21,15 @@ set units {9 16 8 8 7 4 6 2 5 1 4 16 3 8 2 4 1 2 0 1}
 # 0.3 um, 0.4 fF of area and 5.6 fF of fringe.
 set plate_ff 1.6
 set route_ff 6.0
+
+# X carries 13 fF of wire and plate (below) and about 1 fF of reset switch
+# junction. The bridge is made larger than a unit by that load over the 31
+# units of the LSB array, so bit 4 stays half of bit 5.
+set unit_ff   99.7
+set x_wire_ff 13.0
+set x_load_ff [expr {$x_wire_ff + 1.0}]
+set bridge_side [format %.2fu [expr {
+    round($unit_um * sqrt(1.0 + $x_load_ff / (31.0 * $unit_ff)) * 200.0) / 200.0}]]
 
 # ------------------------------------------------------------------------------
 # Netlist
@@ -52,8 +62,9 @@ foreach {bit count} $units {
 }
 
 puts ""
-puts "* bridge, one unit, top plate on T so its bottom-plate load falls on X"
-puts "XCBRIDGE T  X  cap_cmim w=$unit_side l=$unit_side"
+puts "* bridge, one unit plus the X load over 31 units, top plate on T so its"
+puts "* bottom-plate load falls on X"
+puts "XCBRIDGE T  X  cap_cmim w=$bridge_side l=$bridge_side"
 
 puts ""
 puts "* ------------------------------------------------------------------------------"
@@ -68,7 +79,7 @@ puts "XCWT T  VSS cparasitic c=12f"
 puts ""
 puts "* X: the same grid over the LSB array (10 fF), the bridge bottom plate (1.6 fF)"
 puts "* and a 20 um Metal3 run to the reset switch (1.4 fF)."
-puts "XCWX X  VSS cparasitic c=13f"
+puts "XCWX X  VSS cparasitic c=[format_ff $x_wire_ff]"
 puts ""
 puts "* B\[k\]: $plate_ff fF of bottom plate to substrate a unit, plus $route_ff fF of route"
 foreach {bit count} $units {

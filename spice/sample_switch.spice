@@ -50,8 +50,10 @@ XNI MN   B   T   VSS  sg13_lv_nmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68
 XPO VIN  C   MP  VIN  sg13_lv_pmos w=10u  l=0.13u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u $ as XNO
 XPI MP   A   T   T    sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  $ tau 36 ns at ss; sized against XNI for the least charge error
 
-* well junctions, 0.47 fF/um of edge and 0.07 fF/um2 (the kit's well-to-substrate
-* figures from its isolation-box diode, the nearest it has for a plain n-well)
+* Well junctions, 0.47 fF/um of edge and 0.07 fF/um2 (the kit's well-to-substrate
+* figures from its isolation-box diode, the nearest it has for a plain n-well).
+* They are linear here. With the diode's grading the XPI well would add about
+* 0.02 LSB rms of nonlinear charge on T over 0 to 1 V.
 XCWT T   VSS  cparasitic c=8f   $ XPI well, 4.6 um by 2.0 um with its tap
 XCWV VIN VSS  cparasitic c=13f  $ XPO well, 10.6 um by 2.0 um
 
