@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] .. tcl converter
 # ------------------------------------------------------------------------------
 
 # Three power-down episodes of 20 us, each released at another clock phase
-# and followed by three conversions. The input is changed during power-down
+# and followed by two conversions. The input is changed during power-down
 # and tracked until the first sample ends. The middle input lies within
 # 2 LSB of the trip level.
 set corner  [converter::corner]
@@ -17,7 +17,7 @@ set period  [expr {1.0 / [dict get $corner fclk]}]
 set inputs  {0.03 0.5012 0.97}
 set phases  {0.13 0.47 0.81}
 set asleep  20e-6
-set runs    3
+set runs    2
 
 set pd       {0 1}
 set vin      [list 0 [lindex $inputs 0]]
@@ -44,10 +44,12 @@ lassign [converter::run wake $code $input $pd $stop] log waves
 # ------------------------------------------------------------------------------
 
 # The first code is DATA at the first DONE after the release, whatever it
-# reports; the steady code is that of the last conversion of the episode.
+# reports; the steady code is that of the last conversion of the episode. A
+# DONE whose sample did not start after the release is counted as premature.
 set results [converter::conversions $waves $corner]
 set first {}
 set steady {}
+set premature 0
 foreach input $inputs release $releases {
     set end [expr {$release + (4 + 12 * $runs) * $period}]
     set episode {}
@@ -59,12 +61,19 @@ foreach input $inputs release $releases {
     if {[llength $episode] < 2} {
         error "the episode released at [format %.4g $release] s gave [llength $episode] conversions"
     }
+    foreach result $episode {
+        set sample [dict get $result sample]
+        if {$sample eq "" || $sample < $release} {
+            incr premature
+        }
+    }
     set codes [lmap result $episode {dict get $result code}]
     puts [format "input %.4f V released at %.4f us codes %s" $input [expr {$release * 1e6}] $codes]
     lappend first [lindex $codes 0]
     lappend steady [lindex $codes end]
 }
 puts "first_error_lsb = [measure::largest_difference $first $steady]"
+puts "premature_dones = $premature"
 puts "cur = [dict get $code cur]"
 puts "inv = [dict get $code inv]"
 puts "del = [dict get $code del]"

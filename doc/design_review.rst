@@ -1,0 +1,172 @@
+.. ==============================================================================
+.. design_review.rst -- review of the doudel plan and its status
+.. ==============================================================================
+
+=========================
+doudel design review
+=========================
+
+1 Scope
+=======
+
+The plan of doudel was reviewed before design work by working concrete cases
+through it: headroom and range at the worst corner, the control's sequences,
+the budgets and the CPU time of the longest run. Each fault below was shown by
+a failing case. The plan was corrected for each one and no limit of the
+specification was eased. A second reading of the corrected plan found three
+more cases (section 3).
+
+Status words: *met* means the covering run was made and passed, *open* means
+the run exists and is not passing yet or was not made, and *not built* means
+the covering part does not exist yet and stands in ``signoff/pending``.
+
+2 Faults of the plan
+====================
+
+The following table lists the faults, their fixes and the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - A chain starved only through PMOS floats once its source is cut, gate
+       leakage flips the last node within about 50 ns, and the chain cannot
+       reset through the cut mirror, so every later bit is wrong.
+     - Fatal
+     - Stages starved alternately through PMOS and NMOS in their launch
+       direction only, so resets and rest levels go through unstarved devices.
+       A static latch ends the starved section and cuts the source.
+     - trim bench at the converter's cadence with T alternating 0.75 and
+       0.25 V (rows trip_error, trip_error_mismatch); recorded run
+       ``make alternate`` at slow and fast.
+     - STATUS_R1
+   * - R2
+     - 60 to 130 fF on T shrink the span to 0.97 to 0.985 V, so a full-scale
+       crest reads 1023 against a fitted 1031 to 1040.
+     - Major
+     - Parasitic capacitance on T at most 1.5 % of the DAC. The sine runs at
+       -0.5 dBFS of the 1.0 V span (0.028 to 0.972 V).
+     - sine bench (rows function_typ, function); recorded run
+       ``make extremes`` (inputs 0.01 and 0.99 V must read strictly inside
+       0 and 1023); ``make weights`` prints the span.
+     - STATUS_R2
+   * - R3
+     - A mirror node relaxing on its diode while the source is cut makes the
+       trip point depend on the idle time, 3 to 5 mV for the MSB and 8 to
+       13 mV after power-down.
+     - Major
+     - Every node of the current source is clamped to a rail during the cut.
+     - wake bench with an input within 2 LSB of 0.5 V (row
+       first_conversion); trim bench cadence (row trip_error).
+     - STATUS_R3
+   * - R4
+     - Bit 0 exists only in DEC during cycle 11, so DATA loaded from the
+       stored bits at R0 reports the previous conversion's bit 0.
+     - Major
+     - DATA takes {stored[9:1], DEC} at R0.
+     - Icarus known-answer test of all 1024 codes around an ideal
+       comparator (``make test-rtl``); later the logic bench and the model
+       bench.
+     - STATUS_R4
+   * - R5
+     - Synchroniser and clock-gating cell clocked in power-down draw about
+       64 nA at the fast corner, before any leakage.
+     - Major
+     - PD stops CLK at the pin with a kit gate ahead of the synchroniser.
+       Budget 250 nA, itemised.
+     - powerdown bench (rows powerdown_current and the stretch row), which
+       prints each supply's current.
+     - STATUS_R5
+   * - R6
+     - Fifteen CUR input units on T (7.5 um2 of gate) convert their
+       nonlinear charge with the signal, about 2.6 LSB rms.
+     - Fatal
+     - One input transistor of at most 1 um2 of gate with the CUR weighting in
+       its mirror. Nonlinear charge on T budgeted at 0.2 LSB rms.
+     - static bench (row static_code_error; row model_agreement once the model
+       exists); recorded run ``make charge``.
+     - STATUS_R6
+   * - R7
+     - One transmission gate sized for the slow corner leaks about 2 nA at
+       the fast corner with VIN near 0, a droop of 5 LSB over the hold.
+     - Major
+     - Two transmission gates in series whose middle node is driven to VREF
+       during hold. On-resistance set by the settling budget (tau at most
+       90 ns with the source).
+     - recorded run ``make hold`` (droop at most 0.1 LSB at the fast corner
+       at 1.32 and 1.08 V); the 0.05 V input of the static bench at the fast
+       corner.
+     - STATUS_R7
+   * - R8
+     - The planned runs add to 216 core-minutes without faults and up to
+       287 with them, over the 30 minutes of CI on 8 cores.
+     - Minor
+     - Trim search by bisection over a monotone code order; the fewest
+       conversions each bench needs; a CPU table of every run.
+     - CPU table in the README, against the run times of the CI log.
+     - STATUS_R8
+   * - R9
+     - Clock energy of about 27 flip-flops alone gives 1.26 uW at 1.2 MHz,
+       over the 1.5 uW line for the logic with data and leakage.
+     - Minor
+     - DATA and stored-bit registers clock-gated. Logic line taken from the
+       kit's Liberty clock energies.
+     - sine bench (row power), which prints logic, analog and VREF power.
+     - STATUS_R9
+
+3 Second reading
+================
+
+The following table lists the cases found in the second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - PD resets the stored bits, so the first gated edge R0 after release
+       would load DATA from a conversion that never took place and raise
+       DONE. Firmware waiting for DONE reads 0 or 1 instead of the input.
+     - Major
+     - DATA loads and DONE rises at R0 only when cycle 11 has just ended,
+       even if the code repeats. The wake bench judges DATA at the first DONE
+       after release.
+     - Icarus known-answer test (first DONE after each release);
+       wake bench (row first_conversion) and the project's row
+       first_done_complete.
+     - STATUS_S1
+   * - S2
+     - The switch's tracking lag at 29.7 mV/us with tau of 30 to 90 ns adds a
+       third harmonic of about 0.32 LSB rms, so a model sampler without
+       tracking reports 56.7 dB where the converter gives 55.2 dB.
+     - Major
+     - The model's sampler takes the switch's time constant against VIN from
+       a block run at each corner with the 1 kOhm source, with a budget for
+       its variation.
+     - settle bench (tau at three input levels, each corner); the model bench
+       (row sndr) once it exists.
+     - STATUS_S2
+   * - S3
+     - At R3 stored[9] must take the old DEC while decision_ff replaces it on
+       the same edge. A routed clock to stored[9] later than decision_ff's
+       clock-to-Q corrupts codes, and an input delay of a fraction of the
+       period hides it from the hold check.
+     - Major
+     - The flow constrains DEC's earliest arrival from decision_ff's simulated
+       fast clock-to-Q plus the routed delay of DCLK, so that the hold slack
+       covers this path.
+     - flow bench (row flow_hold_slack) once it exists.
+     - STATUS_S3
