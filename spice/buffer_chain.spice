@@ -6,8 +6,8 @@
 * One DEL step: a slow inverter and a restoring one
 * ------------------------------------------------------------------------------
 .subckt buffer_chain_pair A Y VDD VSS
-XMPS    B    A    VDD  VDD  sg13_lv_pmos w=0.3u  l=6u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long channel sets the step
-XMNS    B    A    VSS  VSS  sg13_lv_nmos w=0.15u l=6u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ long channel sets the step
+XMPS    B    A    VDD  VDD  sg13_lv_pmos w=0.3u  l=5u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long channel sets the step
+XMNS    B    A    VSS  VSS  sg13_lv_nmos w=0.15u l=5u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ long channel sets the step
 XMPF    Y    B    VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ restores the edge for the next step
 XMNF    Y    B    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ restores the edge for the next step
 XCW1    B    VSS  cparasitic c=0.3f                                                                    $ wire, about 6 um of Metal1

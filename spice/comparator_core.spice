@@ -56,29 +56,34 @@ XMP     A    ENB   Y    VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.05
 * Voltage-controlled current source
 * MIN is the only device on T. Its drain is cut from the mirror and held at VSS
 * between decisions, so it draws nothing and every launch starts alike.
-XMIN    ND    T     VSS   VSS  sg13_lv_nmos w=0.15u l=6u    ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ 0.9 um2 of gate, strong inversion at 0.5 V
-XMSW    NA    EN    ND    VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ cut switch, Vds a few mV
-XMCLD   ND    ENB   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ input drain clamp
-XMPD    NA    NA    VDD   VDD  sg13_lv_pmos w=2.4u  l=1u    ng=16 as=0.459p ad=0.408p ps=8.82u  pd=7.84u   $ input diode, 16 unit fingers
+XMIN    ND    T     VSS   VSS  sg13_lv_nmos w=0.15u l=6u    ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ 0.9 um2 of gate, moderate inversion at 0.5 V
+XMSW    NA    EN    ND    VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ cut switch, Vds a few mV
+XMCLD   ND    ENB   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ input drain clamp
+XMPD    NA    NA    VDD   VDD  sg13_lv_pmos w=2.85u l=1u    ng=19 as=0.510p ad=0.510p ps=9.80u  pd=9.80u   $ input diode, 19 unit fingers, so the base mirrors 16/19
 XMCLA   NA    EN    VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ mirror gate clamp
 
-* CUR units, 1/16 of the input diode each, summed into the NBDN diode
-XMU0    NBDN  NA    VDD   VDD  sg13_lv_pmos w=2.4u  l=1u    ng=16 as=0.459p ad=0.408p ps=8.82u  pd=7.84u   $ base of 16 units, always on
-XMU1    U1    NA    VDD   VDD  sg13_lv_pmos w=0.15u l=1u    ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ one unit
-XMU2    U2    NA    VDD   VDD  sg13_lv_pmos w=0.3u  l=1u    ng=2  as=0.102p ad=0.051p ps=1.96u  pd=0.98u   $ two units
-XMU3    U3    NA    VDD   VDD  sg13_lv_pmos w=0.6u  l=1u    ng=4  as=0.153p ad=0.102p ps=2.94u  pd=1.96u   $ four units
-XMU4    U4    NA    VDD   VDD  sg13_lv_pmos w=1.2u  l=1u    ng=8  as=0.255p ad=0.204p ps=4.90u  pd=3.92u   $ eight units
+* CUR units of 1/32, 1/16, 1/8 and 1/4 of the base current.
+* A deselected unit has its drain pulled to VDD, so no node floats.
+XMU0    NBDN  NA    VDD   VDD  sg13_lv_pmos w=2.4u  l=1u    ng=16 as=0.459p ad=0.408p ps=8.82u  pd=7.84u   $ base of 16 unit fingers, always on
+XMU1    U1    NA    VDD   VDD  sg13_lv_pmos w=0.15u l=2u    ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ half a unit, double length
+XMU2    U2    NA    VDD   VDD  sg13_lv_pmos w=0.15u l=1u    ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ one unit
+XMU3    U3    NA    VDD   VDD  sg13_lv_pmos w=0.3u  l=1u    ng=2  as=0.102p ad=0.051p ps=1.96u  pd=0.98u   $ two units
+XMU4    U4    NA    VDD   VDD  sg13_lv_pmos w=0.6u  l=1u    ng=4  as=0.153p ad=0.102p ps=2.94u  pd=1.96u   $ four units
 XMK1    U1    CUR0  NBDN  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ unit switch, a few mV at full current
 XMK2    U2    CUR1  NBDN  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ unit switch
 XMK3    U3    CUR2  NBDN  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ unit switch
 XMK4    U4    CUR3  NBDN  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ unit switch
+XMH1    U1    CUR0  VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ minimum, holds a deselected drain
+XMH2    U2    CUR1  VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ minimum
+XMH3    U3    CUR2  VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ minimum
+XMH4    U4    CUR3  VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ minimum
 
 * NMOS bias, and the PMOS bias mirrored from it at half the current
-XMND    NBDN  NBDN  VSS   VSS  sg13_lv_nmos w=3u    l=1u    ng=10 as=0.612p ad=0.510p ps=7.68u pd=6.40u   $ ten starver fingers
-XMCLN   NBDN  ENB   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ bias clamp
-XMNU    NBUP  NBDN  VSS   VSS  sg13_lv_nmos w=1.5u  l=1u    ng=5  as=0.306p ad=0.306p ps=3.84u pd=3.84u   $ five fingers, half of XMND
-XMPU    NBUP  NBUP  VDD   VDD  sg13_lv_pmos w=1.5u  l=1u    ng=5  as=0.306p ad=0.306p ps=3.84u pd=3.84u   $ five starver fingers
-XMCLP   NBUP  EN    VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ bias clamp
+XMND    NBDN  NBDN  VSS   VSS  sg13_lv_nmos w=3u    l=1u    ng=10 as=0.612p ad=0.510p ps=7.68u  pd=6.40u   $ ten starver fingers
+XMCLN   NBDN  ENB   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ bias clamp
+XMNU    NBUP  NBDN  VSS   VSS  sg13_lv_nmos w=1.5u  l=1u    ng=5  as=0.306p ad=0.306p ps=3.84u  pd=3.84u   $ five fingers, half of XMND
+XMPU    NBUP  NBUP  VDD   VDD  sg13_lv_pmos w=1.5u  l=1u    ng=5  as=0.306p ad=0.306p ps=3.84u  pd=3.84u   $ five starver fingers
+XMCLP   NBUP  EN    VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ bias clamp
 XCWA    NA    VSS   cparasitic c=2f                                                                        $ mirror gate line, about 40 um
 XCWN    NBDN  VSS   cparasitic c=3f                                                                        $ bias line along the chain, about 60 um
 XCWP    NBUP  VSS   cparasitic c=3f                                                                        $ bias line along the chain, about 60 um
@@ -87,47 +92,37 @@ XCWP    NBUP  VSS   cparasitic c=3f                                             
 XGEN    LAUNCH QB   ENB   VDD  VSS  comparator_core_nand
 XIEN    ENB   EN    VDD   VSS  comparator_core_inv
 
-* Starved chain: dummy, four fixed pairs, segments of 1, 3 and 7 pairs, dummy
+* Starved chain: dummy, two fixed pairs, segments of 1, 2 and 5 pairs, dummy
 XSD0    VDD   D0    NBUP  VDD  VSS  comparator_core_pstage
-XS01    LAUNCH C01   NBDN  VDD  VSS  comparator_core_nstage
+XS01    LAUNCH C01  NBDN  VDD  VSS  comparator_core_nstage
 XS02    C01   C02   NBUP  VDD  VSS  comparator_core_pstage
 XS03    C02   C03   NBDN  VDD  VSS  comparator_core_nstage
 XS04    C03   C04   NBUP  VDD  VSS  comparator_core_pstage
+
 XS05    C04   C05   NBDN  VDD  VSS  comparator_core_nstage
 XS06    C05   C06   NBUP  VDD  VSS  comparator_core_pstage
-XS07    C06   C07   NBDN  VDD  VSS  comparator_core_nstage
-XS08    C07   C08   NBUP  VDD  VSS  comparator_core_pstage
+XTA0    C04   M0    INVB0 INV0  VDD  VSS  comparator_core_tgate
+XTA1    C06   M0    INV0  INVB0 VDD  VSS  comparator_core_tgate
 
+XS07    M0    C07   NBDN  VDD  VSS  comparator_core_nstage
+XS08    C07   C08   NBUP  VDD  VSS  comparator_core_pstage
 XS09    C08   C09   NBDN  VDD  VSS  comparator_core_nstage
 XS10    C09   C10   NBUP  VDD  VSS  comparator_core_pstage
-XTA0    C08   M0    INVB0 INV0  VDD  VSS  comparator_core_tgate
-XTA1    C10   M0    INV0  INVB0 VDD  VSS  comparator_core_tgate
+XTB0    M0    M1    INVB1 INV1  VDD  VSS  comparator_core_tgate
+XTB1    C10   M1    INV1  INVB1 VDD  VSS  comparator_core_tgate
 
-XS11    M0    C11   NBDN  VDD  VSS  comparator_core_nstage
+XS11    M1    C11   NBDN  VDD  VSS  comparator_core_nstage
 XS12    C11   C12   NBUP  VDD  VSS  comparator_core_pstage
 XS13    C12   C13   NBDN  VDD  VSS  comparator_core_nstage
 XS14    C13   C14   NBUP  VDD  VSS  comparator_core_pstage
 XS15    C14   C15   NBDN  VDD  VSS  comparator_core_nstage
 XS16    C15   C16   NBUP  VDD  VSS  comparator_core_pstage
-XTB0    M0    M1    INVB1 INV1  VDD  VSS  comparator_core_tgate
-XTB1    C16   M1    INV1  INVB1 VDD  VSS  comparator_core_tgate
-
-XS17    M1    C17   NBDN  VDD  VSS  comparator_core_nstage
+XS17    C16   C17   NBDN  VDD  VSS  comparator_core_nstage
 XS18    C17   C18   NBUP  VDD  VSS  comparator_core_pstage
 XS19    C18   C19   NBDN  VDD  VSS  comparator_core_nstage
 XS20    C19   C20   NBUP  VDD  VSS  comparator_core_pstage
-XS21    C20   C21   NBDN  VDD  VSS  comparator_core_nstage
-XS22    C21   C22   NBUP  VDD  VSS  comparator_core_pstage
-XS23    C22   C23   NBDN  VDD  VSS  comparator_core_nstage
-XS24    C23   C24   NBUP  VDD  VSS  comparator_core_pstage
-XS25    C24   C25   NBDN  VDD  VSS  comparator_core_nstage
-XS26    C25   C26   NBUP  VDD  VSS  comparator_core_pstage
-XS27    C26   C27   NBDN  VDD  VSS  comparator_core_nstage
-XS28    C27   C28   NBUP  VDD  VSS  comparator_core_pstage
-XS29    C28   C29   NBDN  VDD  VSS  comparator_core_nstage
-XS30    C29   C30   NBUP  VDD  VSS  comparator_core_pstage
 XTC0    M1    S     INVB2 INV2  VDD  VSS  comparator_core_tgate
-XTC1    C30   S     INV2  INVB2 VDD  VSS  comparator_core_tgate
+XTC1    C20   S     INV2  INVB2 VDD  VSS  comparator_core_tgate
 XSD1    S     D1    NBDN  VDD  VSS  comparator_core_nstage
 
 XII0    INV0  INVB0 VDD   VSS  comparator_core_inv

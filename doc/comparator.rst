@@ -1,0 +1,186 @@
+.. ==============================================================================
+.. comparator.rst -- time-domain comparator datasheet
+.. ==============================================================================
+
+comparator
+==========
+
+1 Design
+--------
+
+The comparator of doudel turns the top-plate voltage T into a delay and
+decides with a flip-flop whether that delay is shorter than half a clock
+period. It is a voltage-controlled delay line after the one in Design
+techniques for sub-microwatt analog sensor interfaces in advanced CMOS
+technologies, section 3.4.4. It is made of three leaf cells, instantiated
+together by ``spice/comparator.spice``:
+
+- comparator_core: a voltage-controlled current source (VCCS) whose single
+  input transistor sits on T, a current-starved inverter chain of INV-coded
+  length biased from it, and a static latch that ends the chain and cuts the
+  VCCS (123 MOS, budget 150).
+- buffer_chain: a DEL-coded number of buffer pairs after the latch, the fine
+  trim (104 MOS).
+- decision_ff: a master-slave flip-flop that samples the delayed edge on the
+  rising edge of DCLK (24 MOS).
+
+LAUNCH rises at the falling clock edge F of a cycle that tests a bit. The
+VCCS starts, the starved chain switches stage after stage and the latch sets.
+The latch output goes through the buffer chain to the flip-flop, which DCLK
+clocks at the next rising edge R, half a period after F. LAUNCH falls at the
+same R, which clears the latch and resets the chain through unstarved
+devices. Current flows only from F until the latch sets, so the comparator
+draws nothing between decisions and needs no wake-up time after power-down.
+
+A higher T gives more current and a shorter delay. The edge then reaches the
+flip-flop before DCLK and DEC = 1. DEC = 1 therefore means that T is above the
+trip point. In sar_logic a decided bit keeps the value of DEC, and DAC[k] = 1
+takes bottom plate k to 0 V (``dac_driver`` gives B[k] = VREF only for
+DAC[k] = 0), which lowers T. A bit whose trial left T above the trip point is
+thus kept, which is the sense the successive approximation needs.
+
+2 Ports
+-------
+
+The comparator has the ports below. Every logic input is full swing on VDD.
+
+============ ========= ==============================================================
+Port         Direction Function
+============ ========= ==============================================================
+T            analog in top plate of the DAC, 0.25 to 0.75 V during a conversion
+LAUNCH       in        high from F to R in each cycle that tests a bit
+DCLK         in        decision clock, rising at the R that ends each launch
+CUR[3:0]     in        VCCS current, static
+INV[2:0]     in        starved chain length, static
+DEL[3:0]     in        buffer chain length, static
+DEC          out       decision, valid after each rising DCLK edge
+VDD, VSS     supply    1.08 to 1.32 V
+============ ========= ==============================================================
+
+3 Structure and sizes
+---------------------
+
+The input transistor MIN (NMOS, 0.15 um by 6 um, 0.9 um2 of gate) is the only
+device on T, so the nonlinear gate charge that enters the conversion is that
+of one small gate. Its drain reaches the PMOS input diode (19 fingers of
+0.15 um by 1 um) through a cut switch. The diode is mirrored into a base of
+16 fingers and four CUR units of 0.5, 1, 2 and 4 fingers, summed into the
+NMOS bias diode NBDN (10 fingers of 0.3 um by 1 um). NBDN is mirrored at half
+the current into the PMOS bias diode NBUP (5 fingers). Every starver is one
+finger of its bias diode. A deselected CUR unit has its drain pulled to VDD,
+so no node floats.
+
+The starved stages alternate. An NMOS-starved stage has a falling output at
+launch and resets through an unstarved PMOS, a PMOS-starved stage the
+reverse, so every reset edge and every rest level goes through an unstarved
+device (Design techniques for sub-microwatt analog sensor interfaces in
+advanced CMOS technologies, section 3.4.4, Fig. 3.22). The chain has a dummy
+stage at each end.
+
+The latch is set by the chain end S and cleared while LAUNCH is low. The VCCS
+runs only while LAUNCH is high and the latch is clear. While it is cut, the
+input drain and NBDN are clamped to VSS and the mirror gate and NBUP to VDD,
+so each launch starts from the same state, whatever the idle time before it.
+
+A buffer pair is a long-channel inverter (0.3 um and 0.15 um wide, 5 um long)
+and a minimum inverter that restores the edge. Each DEL segment has a
+transmission-gate bypass. The flip-flop has a slow output stage (0.5 um long)
+so that DEC outlasts the hold time of the registers clocked by the same edge.
+
+Every node of the chain carries an estimated wire load (0.5 fF a stage, 2 to
+3 fF on the bias lines), and every MOS gives its junction areas.
+
+4 Trim
+------
+
+The trim codes set the delay as in the table below. The starved delay scales
+with the number of pairs and with the inverse of the VCCS current, the
+buffer delay with DEL alone.
+
+===== ==================================================== ==========================
+Code  Effect                                               Range
+===== ==================================================== ==========================
+INV   starved pairs = 2 + INV0 + 2 INV1 + 5 INV2            2 to 10 pairs
+CUR   current = base x (1 + (CUR0/2 + CUR1 + 2 CUR2 + 4 CUR3)/16) 1 to 1.47 x base
+DEL   buffer pairs = DEL0 + 2 DEL1 + 4 DEL2 + 8 DEL3        0 to 15 pairs
+===== ==================================================== ==========================
+
+One CUR step of 1/32 changes the starved delay by at most 3.1 %, about
+13 ns at the trip point, and the DEL range (30 to 44 ns over the corners) is
+more than twice that, so DEL always bridges a CUR step. A single launch at
+T = 0.5 V, run outside the signoff benches on the schematic, gave the delays
+below (code written as CUR, INV, DEL).
+
+====== ================= ================= ================= ==============
+Corner 0, 0, 0 (ns)      15, 0, 0 (ns)     0, 7, 0 (ns)      DEL step (ns)
+====== ================= ================= ================= ==============
+typ    225               160               700               2.3
+slow   408               298               not measured      2.9
+fast   151               109               536               2.0
+====== ================= ================= ================= ==============
+
+The target is half a period, 417 ns. The slow corner therefore has 29 % of
+spare delay below and the fast corner 28 % above, against about 8 % for three
+sigma of mismatch and 20 % of margin. Single launches at 0.49 and 0.51 V
+gave a gain of about 1.8 ns/mV at fast, 2.5 ns/mV at typ and 2.9 ns/mV at
+slow near the trip point, so a DEL step is 0.8 to 1.2 mV.
+
+The trim search (``tcl/trim.tcl``, ``trim::search``) takes one field at a
+time, because each field alone is monotone in delay at every corner while no
+single order of all 2048 codes is. It first bisects INV at the fastest CUR
+and DEL = 0 for the longest chain that still decides 1 at T = vtrim, then CUR
+at that INV, then DEL. The result is the slowest code that decides 1, whose
+trip point lies less than one DEL step below vtrim. Each trial is a
+transient at the converter's cadence: launches at T = 0.75 V and 0.25 V, which
+must decide 1 and 0, then the trial launch at T = vtrim, with T driven
+through the source resistance onto 3.2 pF of cap_cmim. A search takes 12 to
+15 trials. It stops with an error when a run fails, when DEC is neither low
+nor high, when a history launch decides wrongly, when a field does not
+switch between its ends or when DEL does not reach the next CUR step.
+
+5 Figures
+---------
+
+The figures below were measured on the schematic (sg13_lv, estimated wire
+loads). Each names the run that made it. The trim codes are written as CUR,
+INV, DEL.
+
+=============================== =================== =========================================================================
+Figure                          Value               Run
+=============================== =================== =========================================================================
+Trip-point error after trim     0.54 mV, 15, 5, 1   ``signoff sim signoff/doudel.toml trim --corner typ --samples 0``
+Trip-point error after trim     0.77 mV, 7, 1, 1    ``signoff sim signoff/doudel.toml trim --corner slow --samples 0``
+Trip-point error after trim     0.46 mV, 10, 7, 1   ``signoff sim signoff/doudel.toml trim --corner fast --samples 0``
+Untrimmed error, middle code    17.3, 83.7, 41.3 mV the three runs above (typ, slow, fast)
+Trip-point error, mismatch      0.16 to 0.93 mV     ``tclsh benches/trim.tcl`` with signoff's headers of typ samples 1 to 5
+Untrimmed error, mismatch       8.5 to 36.4 mV      same runs
+Alternating decisions           0 errors of 10      ``make alternate`` (``signoff sim ... alternate`` at slow and at fast)
+Input-referred noise (.noise)   0.44 LSB            ``signoff sim signoff/doudel.toml noise --corner typ``
+=============================== =================== =========================================================================
+
+The mismatch runs were started one sample at a time, outside signoff but with
+the header and netlist that ``signoff sim ... trim --corner typ --samples 5``
+writes for each sample, because that command starts all six runs at once.
+The slow and fast corners were not run with mismatch. A trim search took 12
+to 15 trials and 120 to 220 s of CPU.
+
+The noise figure is an estimate from .noise: the noise on NBDN referred to
+T, integrated from 10 Hz to 1.2 MHz with the VCCS held running. Flicker noise
+below 1 MHz gives about 60 % of its power. The starved stages' own noise is
+not included. The stretch line of the specification is 0.3 LSB, which is not
+met.
+
+The energy of ten decisions at T within 3 mV of the trip point was 10.9 pJ at
+typ (schematic, one transient outside the signoff benches), 1.09 uW at ten
+decisions in 10 us against the 1.5 uW budget. A decision at 0.75 V took
+1.42 pJ and one at 0.25 V, where the VCCS barely starts, 0.08 pJ. The leakage
+between decisions was 3.4 nA.
+
+6 Notes
+-------
+
+The latch stops S near the inverter threshold once the VCCS is cut, so when
+LAUNCH falls the latch output rises at once and D falls about 2 ns after R at
+typ with DEL = 1. The flip-flop samples D within about 1 ns of DCLK rising,
+so the hold margin is about 1 ns at typ. It has not been measured at the fast
+corner with DEL = 0.

@@ -1,0 +1,137 @@
+# ==============================================================================
+# trim.test -- known answers for the trim code order and bisection
+# ==============================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] .. tcl trim.tcl]
+
+# Fake trial: answers first up to index switch, the other value after it.
+proc step_at {switch first index} {
+    incr ::asked
+    expr {$index <= $switch ? $first : 1 - $first}
+}
+
+proc listed {answers index} {
+    lindex $answers $index
+}
+
+proc range {count} {
+    set values {}
+    for {set value 0} {$value < $count} {incr value} {
+        lappend values $value
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
+# Code weights
+# ------------------------------------------------------------------------------
+
+test weight-inv {INV bits select 1, 2 and 5 pairs after 2 fixed ones} -body {
+    lmap inv {0 1 2 4 7} {trim::pairs $inv}
+} -result {2.0 3.0 4.0 7.0 10.0}
+
+test weight-cur {CUR bits add 1/32 to 1/4 of the base current} -body {
+    lmap cur {0 1 2 8 15} {trim::units $cur}
+} -result {16.0 16.5 17.0 20.0 23.5}
+
+test weight-range {a code outside its field fails} -body {
+    trim::weight del 16
+} -returnCodes error -match glob -result {del code '16' is out of range}
+
+test weight-garbled {a code that is not an integer fails} -body {
+    trim::weight cur 1.5
+} -returnCodes error -match glob -result {cur code '1.5' is out of range}
+
+# ------------------------------------------------------------------------------
+# Order of each field
+# ------------------------------------------------------------------------------
+
+foreach field {cur inv del} {
+    test order-cover-$field "the $field order holds each code exactly once" -body {
+        lsort -integer [trim::order $field]
+    } -result [range [expr {1 << [trim::width $field]}]]
+
+    test order-monotone-$field "the nominal delay rises along the $field order" -body {
+        set code {cur 5 inv 3 del 6}
+        set previous -1
+        set rising 1
+        foreach value [trim::order $field] {
+            dict set code $field $value
+            set delay [trim::delay $code]
+            if {$delay <= $previous} {
+                set rising 0
+            }
+            set previous $delay
+        }
+        set rising
+    } -result 1
+}
+
+test order-ends {fastest and slowest codes of each field} -body {
+    list [lindex [trim::order cur] 0] [lindex [trim::order cur] end] \
+        [lindex [trim::order inv] 0] [lindex [trim::order inv] end] \
+        [lindex [trim::order del] 0] [lindex [trim::order del] end]
+} -result {15 0 0 7 0 15}
+
+test delay-scale {the starved part scales with the inverse of the current} -body {
+    set slow [trim::delay {cur 0 inv 0 del 0}]
+    set fast [trim::delay {cur 15 inv 0 del 0}]
+    expr {abs($slow / $fast - 23.5 / 16) < 1e-9}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Bisection
+# ------------------------------------------------------------------------------
+
+test bisect-falling {finds the last 1 before the 0s} -body {
+    lmap switch {0 1 7 14} {trim::bisect 16 [list step_at $switch 1]}
+} -result {0 1 7 14}
+
+test bisect-rising {finds the last 0 before the 1s} -body {
+    lmap switch {0 5 6 14} {trim::bisect 16 [list step_at $switch 0]}
+} -result {0 5 6 14}
+
+test bisect-odd {works on an odd count} -body {
+    lmap switch {0 2 3 5} {trim::bisect 7 [list step_at $switch 1]}
+} -result {0 2 3 5}
+
+test bisect-cost {asks no more than two ends and log2 of the count} -body {
+    set ::asked 0
+    trim::bisect 16 [list step_at 9 1]
+    expr {$::asked <= 6}
+} -result 1
+
+test bisect-constant {fails when the decision never switches} -body {
+    trim::bisect 8 [list listed {1 1 1 1 1 1 1 1}]
+} -returnCodes error -match glob -result {the decision is 1 at both ends of 8 codes*}
+
+test bisect-non-monotone {fails on a decision that switches and switches back} -body {
+    trim::bisect 8 [list listed {1 1 0 0 1 1 0 1}]
+} -returnCodes error -match glob -result {the decision is 1 at both ends*}
+
+test bisect-garbled {fails on an answer that is not 0 or 1} -body {
+    trim::bisect 8 [list listed {1 1 1 0.6 0 0 0 0}]
+} -returnCodes error -match glob -result {trial 3 answered '0.6', not 0 or 1}
+
+test bisect-missing {fails on an empty answer} -body {
+    trim::bisect 8 [list listed {1 1 1}]
+} -returnCodes error -match glob -result {trial 7 answered '', not 0 or 1}
+
+test bisect-short {fails on fewer than two codes} -body {
+    trim::bisect 1 [list step_at 0 1]
+} -returnCodes error -match glob -result {a bisection needs at least two codes*}
+
+# ------------------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------------------
+
+test schedule-cadence {one launch a cycle, from F to R, decision read before the next R} -body {
+    lassign [trim::schedule {fclk 1e6} 3 0.5e-6] rises falls samples stop
+    list [lmap time $rises {format %.3g $time}] [lmap time $falls {format %.3g $time}] \
+        [lmap time $samples {format %.4g $time}] [format %.4g $stop]
+} -result {{5e-07 1.5e-06 2.5e-06} {1e-06 2e-06 3e-06} {1.4e-06 2.4e-06 3.005e-06} 3.006e-06}
+
+cleanupTests
