@@ -37,8 +37,8 @@ if {[llength $results] < $count} {
 set results [lrange $results 0 [expr {$count - 1}]]
 set inputs [lmap result $results {dict get $result input}]
 set codes [lmap result $results {dict get $result code}]
-foreach input $inputs code $codes residual [measure::residuals $inputs $codes] {
-    puts [format "sample input %.6f V code %4d residual %+.3f LSB" $input $code $residual]
+foreach input $inputs value $codes residual [measure::residuals $inputs $codes] {
+    puts [format "sample input %.6f V code %4d residual %+.3f LSB" $input $value $residual]
 }
 puts "code_error_lsb = [format %.4f [measure::code_error $inputs $codes]]"
 
@@ -51,6 +51,7 @@ foreach name {logic analog vref} {
     set total [expr {$total + [dict get $power $name]}]
 }
 puts "power_uw = [format %.4f $total]"
+puts "analysis_s_per_conversion = [format %.1f [expr {[converter::analysis_seconds $log] * $period / ($stop - $release) * 12}]]"
 puts "cur = [dict get $code cur]"
 puts "inv = [dict get $code inv]"
 puts "del = [dict get $code del]"

@@ -60,8 +60,8 @@ foreach level $levels result $results {
     incr index
 }
 set codes [lmap result [lrange $results 0 7] {dict get $result code}]
-foreach input $inputs code $codes residual [measure::residuals $inputs $codes] {
-    puts [format "input %.4f V code %4d residual %+.3f LSB" $input $code $residual]
+foreach input $inputs value $codes residual [measure::residuals $inputs $codes] {
+    puts [format "input %.4f V code %4d residual %+.3f LSB" $input $value $residual]
 }
 lassign [measure::line $inputs $codes] offset gain
 puts "offset_lsb = [format %.3f $offset]"

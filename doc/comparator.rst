@@ -154,6 +154,10 @@ Trip-point error after trim     0.46 mV, 10, 7, 1   ``signoff sim signoff/doudel
 Untrimmed error, middle code    17.3, 83.7, 41.3 mV the three runs above (typ, slow, fast)
 Trip-point error, mismatch      0.16 to 0.93 mV     ``tclsh benches/trim.tcl`` with signoff's headers of typ samples 1 to 5
 Untrimmed error, mismatch       8.5 to 36.4 mV      same runs
+Trip-point error, mismatch      0.23 to 0.85 mV     ``signoff sim signoff/doudel.toml trim --corner slow --samples 5``
+Untrimmed error, mismatch       57.4 to 100.8 mV    same run (slow)
+Trip-point error, mismatch      0.09 to 1.32 mV     ``signoff sim signoff/doudel.toml trim --corner fast --samples 5``
+Untrimmed error, mismatch       20.8 to 67.1 mV     same run (fast)
 Alternating decisions           0 errors of 10      ``make alternate`` (``signoff sim ... alternate`` at slow and at fast)
 Input-referred noise (.noise)   0.44 LSB            ``signoff sim signoff/doudel.toml noise --corner typ``
 =============================== =================== =========================================================================
@@ -161,8 +165,14 @@ Input-referred noise (.noise)   0.44 LSB            ``signoff sim signoff/doudel
 The mismatch runs were started one sample at a time, outside signoff but with
 the header and netlist that ``signoff sim ... trim --corner typ --samples 5``
 writes for each sample, because that command starts all six runs at once.
-The slow and fast corners were not run with mismatch. A trim search took 12
-to 15 trials and 120 to 220 s of CPU.
+The slow and fast corners were run with mismatch by signoff itself, six
+searches at once. Two slow samples first stopped in their operating point
+(design failures, entry 9); the figures above are from the run after the
+fix. At the fast corner every sample chose INV = 7, the longest chain, so
+the INV range has no spare length left there under mismatch; CUR and DEL
+still had room (CUR 6 to 14, DEL 0 to 4). A trim search took 11 to 15
+trials. The searches printed 180 to 610 s each, as wall time with more runs
+than cores on the machine; alone, a search takes 120 to 220 s of CPU.
 
 The noise figure is an estimate from .noise: the noise on NBDN referred to
 T, integrated from 10 Hz to 1.2 MHz with the VCCS held running. Flicker noise

@@ -46,7 +46,7 @@ The following table lists the faults, their fixes and the runs that cover them.
      - trim bench at the converter's cadence with T alternating 0.75 and
        0.25 V (rows trip_error, trip_error_mismatch); recorded run
        ``make alternate`` at slow and fast.
-     - STATUS_R1
+     - Met on the schematic: trip_error 0.54, 0.77 and 0.46 mV (typ, slow, fast); trip_error_mismatch at most 0.93, 0.85 and 1.32 mV over five samples; ``make alternate`` 0 errors at slow and fast.
    * - R2
      - 60 to 130 fF on T shrink the span to 0.97 to 0.985 V, so a full-scale
        crest reads 1023 against a fitted 1031 to 1040.
@@ -56,7 +56,7 @@ The following table lists the faults, their fixes and the runs that cover them.
      - sine bench (rows function_typ, function); recorded run
        ``make extremes`` (inputs 0.01 and 0.99 V must read strictly inside
        0 and 1023); ``make weights`` prints the span.
-     - STATUS_R2
+     - Open: the sine bench runs at -0.5 dBFS and meets 3 LSB at typ (0.50) and fast (0.81); no slow figure yet (listed); ``make extremes`` not run.
    * - R3
      - A mirror node relaxing on its diode while the source is cut makes the
        trip point depend on the idle time, 3 to 5 mV for the MSB and 8 to
@@ -65,7 +65,7 @@ The following table lists the faults, their fixes and the runs that cover them.
      - Every node of the current source is clamped to a rail during the cut.
      - wake bench with an input within 2 LSB of 0.5 V (row
        first_conversion); trim bench cadence (row trip_error).
-     - STATUS_R3
+     - Open: the wake bench reads 0 LSB at typ and fast, no slow figure yet (listed).
    * - R4
      - Bit 0 exists only in DEC during cycle 11, so DATA loaded from the
        stored bits at R0 reports the previous conversion's bit 0.
@@ -74,7 +74,7 @@ The following table lists the faults, their fixes and the runs that cover them.
      - Icarus known-answer test of all 1024 codes around an ideal
        comparator (``make test-rtl``); later the logic bench and the model
        bench.
-     - STATUS_R4
+     - Met: the Icarus test passes on the RTL and on the synthesized netlist.
    * - R5
      - Synchroniser and clock-gating cell clocked in power-down draw about
        64 nA at the fast corner, before any leakage.
@@ -83,7 +83,7 @@ The following table lists the faults, their fixes and the runs that cover them.
        Budget 250 nA, itemised.
      - powerdown bench (rows powerdown_current and the stretch row), which
        prints each supply's current.
-     - STATUS_R5
+     - Open, listed: CLK is stopped at the pin, but powerdown_current is 759 nA at fast (641 nA leakage of the control's kit cells).
    * - R6
      - Fifteen CUR input units on T (7.5 um2 of gate) convert their
        nonlinear charge with the signal, about 2.6 LSB rms.
@@ -92,7 +92,7 @@ The following table lists the faults, their fixes and the runs that cover them.
        its mirror. Nonlinear charge on T budgeted at 0.2 LSB rms.
      - static bench (row static_code_error; row model_agreement once the model
        exists); recorded run ``make charge``.
-     - STATUS_R6
+     - Charge residual 0.090, 0.122 and 0.044 LSB rms (typ, slow, fast) against 0.2 LSB; static bench 0.96 LSB at typ, slow and fast not finished (listed).
    * - R7
      - One transmission gate sized for the slow corner leaks about 2 nA at
        the fast corner with VIN near 0, a droop of 5 LSB over the hold.
@@ -103,7 +103,7 @@ The following table lists the faults, their fixes and the runs that cover them.
      - recorded run ``make hold`` (droop at most 0.1 LSB at the fast corner
        at 1.32 and 1.08 V); the 0.05 V input of the static bench at the fast
        corner.
-     - STATUS_R7
+     - Open, listed as hold_droop: 1.27 LSB at fast, from the gate current of the comparator's input transistor; the switch and DAC alone droop 0.038 LSB.
    * - R8
      - The planned runs add to 216 core-minutes without faults and up to
        287 with them, over the 30 minutes of CI on 8 cores.
@@ -111,7 +111,7 @@ The following table lists the faults, their fixes and the runs that cover them.
      - Trim search by bisection over a monotone code order; the fewest
        conversions each bench needs; a CPU table of every run.
      - CPU table in the README, against the run times of the CI log.
-     - STATUS_R8
+     - Open, listed as cpu_budget: 490 s of analysis a conversion at typ, about 800 core-minutes for the whole run (README, CPU time).
    * - R9
      - Clock energy of about 27 flip-flops alone gives 1.26 uW at 1.2 MHz,
        over the 1.5 uW line for the logic with data and leakage.
@@ -119,7 +119,7 @@ The following table lists the faults, their fixes and the runs that cover them.
      - DATA and stored-bit registers clock-gated. Logic line taken from the
        kit's Liberty clock energies.
      - sine bench (row power), which prints logic, analog and VREF power.
-     - STATUS_R9
+     - Met at typ: 2.53 uW in all (logic 1.03, analog 1.04, VREF 0.45 uW), sine bench.
 
 3 Second reading
 ================
@@ -147,7 +147,7 @@ The following table lists the cases found in the second reading of the plan.
      - Icarus known-answer test (first DONE after each release);
        wake bench (row first_conversion) and the project's row
        first_done_complete.
-     - STATUS_S1
+     - Fixed: the Icarus test checks the first DONE after each release, and the wake bench counts 0 premature DONE pulses at typ and fast (slow not finished, listed).
    * - S2
      - The switch's tracking lag at 29.7 mV/us with tau of 30 to 90 ns adds a
        third harmonic of about 0.32 LSB rms, so a model sampler without
@@ -158,7 +158,7 @@ The following table lists the cases found in the second reading of the plan.
        its variation.
      - settle bench (tau at three input levels, each corner); the model bench
        (row sndr) once it exists.
-     - STATUS_S2
+     - Not built, listed as model_tracking. The settle bench prints tau at 0.03, 0.5 and 0.97 V at each corner (5.1 to 33.9 ns, ``signoff sim signoff/doudel.toml settle`` at typ, slow and fast).
    * - S3
      - At R3 stored[9] must take the old DEC while decision_ff replaces it on
        the same edge. A routed clock to stored[9] later than decision_ff's
@@ -169,4 +169,4 @@ The following table lists the cases found in the second reading of the plan.
        fast clock-to-Q plus the routed delay of DCLK, so that the hold slack
        covers this path.
      - flow bench (row flow_hold_slack) once it exists.
-     - STATUS_S3
+     - Not built, listed as flow_dec_hold; the rule stands in the logic datasheet.

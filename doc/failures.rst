@@ -50,5 +50,108 @@ time-out were added, and the mutant is now caught.
 
 The first converter run at the typical corner stopped with "timestep too
 small" about 150 ns into the launch of bit 8. Adding a 1 TOhm shunt to every
-node (``rshunt``) let the same deck run through, which points at a node with no
-DC path once the chain has switched. CAUSE_5
+node (``rshunt``) let the same deck run through, which pointed at a node with no
+DC path once the chain has switched. The cause was the drains of the
+deselected CUR units: with their switch open nothing held them, and they
+drifted between the rails. Each unit now has a minimum PMOS that holds its
+drain at VDD while it is deselected, and the shunt was taken out.
+
+With that fixed, the converter decks still stopped the same way at the first
+comparator decision after release (about 4.9 us at the typical corner) when
+the longest time step was 10 or 20 ns. Runs of the comparator alone (the trim
+deck, by hand) placed the stop where the latch output enters the buffer
+chain: with the chain's input tied low the deck ran through at 10 ns, and with
+the 5 um slow devices of the DEL pairs shortened to 1 um it ran through at
+20 ns. Shunts of 1 TOhm or 1 GOhm, gmin of 1e-10, itl4 = 100, maxord = 2,
+sparse instead of KLU, tighter vntol and abstol, and trapezoidal integration
+did not help the converter deck; 1 um DEL devices loaded by cap_cmim did not
+either. The converter decks now limit the step to 2 ns, as the trim decks
+do, and repeat a run that still stops once with a looser abstol (failure
+10). The cause in the models is not found.
+
+6 CUR steps wider than the DEL range
+====================================
+
+The first VCCS mirror had CUR units of 1/16 to 1/2 of the base current. At
+the long end of the chain one CUR step changed the starved delay by more than
+the whole DEL range, so for some corners no DEL code reached the next CUR
+step and the trip point after trim could sit a step's worth away from 0.5 V.
+The units are now 1/32 to 1/4 of the base (the half unit is one finger at
+double length), the input diode has 19 fingers so that the base mirrors
+16/19 of the input current, and the chain was shortened to 2 fixed pairs and
+segments of 1, 2 and 5. One CUR step is now at most 3.1 % of the delay,
+less than half the DEL range at every corner (comparator datasheet,
+section 4). The trim search stops with an error if DEL does not reach the
+next CUR step.
+
+7 No single monotone order of the trim codes
+=============================================
+
+The first trim search bisected one order of all 2048 codes, sorted by the
+delay that the code weights predict. Between corners the real delays of INV,
+CUR and DEL do not scale alike, so neighbouring codes in that order swapped,
+the decisions along it were not monotone, and the bisection could stop on
+the wrong side of the trip point. Each field alone is monotone at every
+corner, so the search now bisects INV, then CUR, then DEL, one field at a
+time (comparator datasheet, section 4). The tcltest cases of
+``tests/trim.test`` check that each field's order is monotone in the nominal
+delay and that the bisection fails on a decision that switches back.
+
+8 A 0.2 ns longest step made the converter crawl
+=================================================
+
+Limiting the longest step of the converter decks to 0.2 ns, as a first
+answer to failure 5, made ngspice take steps of that length through the
+idle stretches of the 10-conversion sine, and the run was stopped long before
+its end. The 2 ns limit of failure 5 is the compromise.
+
+9 Operating point lost at slow with mismatch
+============================================
+
+Two of the five mismatch samples of the trim bench at the slow corner stopped
+in the second trial (CUR = 15, INV = 7, DEL = 0) before the first time step:
+gmin and source stepping failed, ngspice gave up with every node nan, and the
+repeat with a shorter step failed the same way. The same deck with ``.option
+noopiter``, which starts from gmin stepping instead of a plain Newton run,
+found the operating point and decided as expected (a run of the failing deck
+by hand). The repeated trial now sets noopiter as well as the shorter step.
+
+10 Runs stopped on the VREF node
+================================
+
+At a 2 ns step the slow sine stopped at 36.5 us and the fast static run at
+10.0 us with "timestep too small", both naming the VREF node; a 14 us
+converter deck at reltol 1e-3 stopped the same way at 9.6 us. VREF reaches
+the macro through the bench's 10 Ohm and carries only the junctions of the
+ten driver PMOS and the switch clamps, so its time constant is far below a
+picosecond, and the 10 Ohm make Newton's check of the source current
+(abstol 1e-12 A by default) far stricter than its check of the node voltage.
+A 20 fF wire load on VREF and the solver options of failure 5 did not cure
+it. With abstol = 1e-10 A the slow static deck, cut at 14 us, ran past the
+12.9 us where it had stopped (one run by hand). A first repeat at a 1 ns
+step was given up, because it doubles the time points of a run that already
+takes an hour or more. The converter benches now repeat such a run once at 2 ns with abstol
+= 1e-10 A, a tolerance far below the microamperes of the supplies that the
+power figures average. Decoupling VREF on the macro has not been tried.
+
+11 Converter runs longer than the plan
+======================================
+
+At the typical corner the 10-conversion sine run took longer than the
+bench's first 60-minute time-out, and so did the static and wake runs, with
+up to 13 runs sharing the machine's 8 cores. With the 2 ns step a 14 us
+converter deck (one conversion after release) took 669 s of analysis by
+itself (a run by hand of the sine deck cut at 14 us). The deck holds 1716
+MOS, 1430 of them in the control's kit cells, and the 2 ns step alone means
+7000 time points in 14 us. The time-outs of the converter benches are now
+300 minutes; the CPU figures stand in the README's CPU table.
+
+12 Sine and static benches stopped after their figures
+======================================================
+
+The first typical sine and static runs to reach their end printed the codes,
+code error and power, then stopped with "missing value to go with key": the
+loop over the printed codes used the name ``code``, which also held the trim
+code, so printing the trim code failed and signoff took no figure. The loop
+variable is now ``value``; the tail of the sine bench was run again by hand
+on the saved waveforms of that run and printed every figure.

@@ -30,21 +30,23 @@ proc converter::corner {} {
 # Deck
 # ------------------------------------------------------------------------------
 
-# Code bits as static pin levels, LSB first.
+# Code bits as static pin levels, LSB first, each with 10 fF of wiring.
 proc converter::levels {name value width} {
     set lines {}
     for {set bit 0} {$bit < $width} {incr bit} {
         set level [expr {($value >> $bit) & 1 ? "{vdd}" : "0"}]
         lappend lines [format "v%-6s %-14s 0 %s" $name$bit ${name}${bit}_source $level]
         lappend lines [format "r%-6s %-14s %-6s 1k" $name$bit ${name}${bit}_source $name$bit]
+        lappend lines [format "c%-6s %-14s 0 10f" $name$bit $name$bit]
     }
     return [join $lines \n]
 }
 
 # A whole converter deck. input is the value of the VIN source (an ngspice
 # source specification), power_down a list of {time level} pairs for PD in
-# volts of the supply (0 or 1), stop the end of the run.
-proc converter::deck {code input power_down stop waveforms} {
+# volts of the supply (0 or 1), stop the end of the run, step the longest
+# time step, options extra .option words.
+proc converter::deck {code input power_down stop waveforms step {options {}}} {
     variable root
     set points {}
     foreach {time level} $power_down {
@@ -73,10 +75,12 @@ proc converter::deck {code input power_down stop waveforms} {
         "* clock with 1 ns edges through a 100 Ohm driver" \
         "vclk   clk_source 0 pulse(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})" \
         "rclk   clk_source clk 100" \
+        "cclk   clk        0 10f" \
         "" \
-        "* power-down and trim pins through 1 kOhm" \
+        "* power-down and trim pins through 1 kOhm, 10 fF of wiring each" \
         "vpd    pd_source  0 pwl([join $points { }])" \
         "rpd    pd_source  pd 1k" \
+        "cpd    pd         0 10f" \
         [levels cur [dict get $code cur] 4] \
         [levels inv [dict get $code inv] 3] \
         [levels del [dict get $code del] 4] \
@@ -92,9 +96,11 @@ proc converter::deck {code input power_down stop waveforms} {
         {*}[lmap pin [concat $pins done] {format "c%-6s %-6s 0 10f" $pin $pin}] \
         "" \
         ".save [join $voltages { }] [join [lmap supply $supplies {string cat $supply #branch}] { }]" \
-        ".tran 1n [format %.6g $stop] 0 20n" \
+        {*}[lmap option $options {string cat ".option " $option}] \
+        ".tran 1n [format %.6g $stop] 0 [format %.3g $step]" \
         ".control" \
         "run" \
+        "rusage time" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata $waveforms [join $voltages { }] [join [lmap supply $supplies {string cat i( $supply )}] { }]" \
@@ -106,11 +112,36 @@ proc converter::deck {code input power_down stop waveforms} {
 # ------------------------------------------------------------------------------
 
 # Runs a deck and returns its log and waveforms.
+#
+# The longest step is 2 ns: with 10 or 20 ns the kit's MOS models stop with
+# 'timestep too small' where the comparator's edge enters the buffer chain.
+# Even at 2 ns a run can stop that way on a pin fed through a low resistance
+# (the slow sine at 36.5 us, on VREF behind 10 Ohm), so a run that stops so
+# is repeated once with abstol at 1e-10 A, which loosens only the current
+# check of Newton's method, far below the microamperes of the supplies.
 proc converter::run {name code input power_down stop} {
     set waveforms [file join [spice::folder] $name.data]
     file delete $waveforms
-    set log [spice::run $name [deck $code $input $power_down $stop $waveforms]]
+    if {[catch {spice::run $name [deck $code $input $power_down $stop $waveforms 2e-9]} log]} {
+        if {![string match -nocase "*timestep too small*" $log]} {
+            error $log $::errorInfo
+        }
+        puts "$name stopped with timestep too small; repeated with abstol 1e-10"
+        set name ${name}_retry
+        set waveforms [file join [spice::folder] $name.data]
+        file delete $waveforms
+        set log [spice::run $name [deck $code $input $power_down $stop $waveforms 2e-9 abstol=1e-10]]
+    }
     return [list $log [spice::waveforms $waveforms]]
+}
+
+# Seconds that ngspice spent in the analysis of a run, from its log.
+proc converter::analysis_seconds {log} {
+    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)$} $log -> seconds]
+            || ![string is double -strict $seconds]} {
+        error "the log gives no analysis time"
+    }
+    return $seconds
 }
 
 # One dictionary per DONE that rose: done (time DONE rose), code (DATA half a

@@ -164,7 +164,8 @@ proc trim::schedule {corner launches idle} {
 # A comparator deck: one launch a cycle with T at each of levels in turn.
 # T takes its next level 5 ns after the edge that ends a launch, as the DAC
 # does after the decision. Prints decision<k> (DEC in volts) for each launch.
-proc trim::deck {code levels idle step} {
+# options are extra .option words, such as noopiter.
+proc trim::deck {code levels idle step {options {}}} {
     variable root
     set corner [corner]
     set edge 1e-9
@@ -212,6 +213,7 @@ proc trim::deck {code levels idle step} {
         "cdec      dec            0 5f" \
         "" \
         ".save v(dec)" \
+        {*}[lmap option $options {string cat ".option " $option}] \
         ".tran 1n [time $stop] 0 [time $step]"]
     set index 0
     foreach sample $samples {
@@ -226,7 +228,10 @@ proc trim::deck {code levels idle step} {
 #
 # The kit's MOS models can stop with 'timestep too small' on the first fast
 # edge after a long step, so a run that stops that way is repeated once with
-# a shorter longest step.
+# a shorter longest step. Some mismatch samples at the slow corner also fail
+# the operating point itself (ngspice gives up with every node nan), and
+# reach it when ngspice starts from gmin stepping, so the repeat also sets
+# noopiter.
 proc trim::decisions {code levels idle} {
     variable count
     incr count
@@ -236,7 +241,7 @@ proc trim::decisions {code levels idle} {
             error $log $::errorInfo
         }
         set name trim_${count}_retry
-        set log [spice::run $name [deck $code $levels $idle 0.25e-9]]
+        set log [spice::run $name [deck $code $levels $idle 0.25e-9 noopiter]]
     }
     set vdd [spice::parameter vdd]
     set found {}
