@@ -65,7 +65,7 @@ The following table lists the faults, their fixes and the runs that cover them.
      - Every node of the current source is clamped to a rail during the cut.
      - wake bench with an input within 2 LSB of 0.5 V (row
        first_conversion); trim bench cadence (row trip_error).
-     - Open: the wake bench reads 0 LSB at typ and fast, no slow figure yet (listed).
+     - Met on the schematic: the wake bench reads 0, 1 and 0 LSB (typ, slow, fast).
    * - R4
      - Bit 0 exists only in DEC during cycle 11, so DATA loaded from the
        stored bits at R0 reports the previous conversion's bit 0.
@@ -147,7 +147,7 @@ The following table lists the cases found in the second reading of the plan.
      - Icarus known-answer test (first DONE after each release);
        wake bench (row first_conversion) and the project's row
        first_done_complete.
-     - Fixed: the Icarus test checks the first DONE after each release, and the wake bench counts 0 premature DONE pulses at typ and fast (slow not finished, listed).
+     - Fixed: the Icarus test checks the first DONE after each release, and the wake bench counts 0 premature DONE pulses at typ, slow and fast.
    * - S2
      - The switch's tracking lag at 29.7 mV/us with tau of 30 to 90 ns adds a
        third harmonic of about 0.32 LSB rms, so a model sampler without

@@ -132,8 +132,9 @@ it. With abstol = 1e-10 A the slow static deck, cut at 14 us, ran past the
 step was given up, because it doubles the time points of a run that already
 takes an hour or more. The converter benches now repeat such a run once at 2 ns with abstol
 = 1e-10 A, a tolerance far below the microamperes of the supplies that the
-power figures average. That repeat of the whole slow static run still stopped
-on VREF, at 20.0 us. The slow static deck cut at 22 us, with the default
+power figures average. The slow wake run, which had stopped on the PD pin at
+41.7 us, went through when repeated so; the repeat of the slow static run
+still stopped on VREF, at 20.0 us. The slow static deck cut at 22 us, with the default
 abstol and a cap_cmim of 11 um by 11 um (about 0.18 pF) or of 36 um by 36 um
 (about 2 pF) from VREF to ground, ran through in both cases (two runs by
 hand, 12.5 min of CPU each). Decoupling VREF on the macro is therefore the

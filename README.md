@@ -59,8 +59,8 @@ Rows not met or without a figure stand in `signoff/pending` with the reason.
 |---|---|---|---|---|---|
 | function_typ, function: code error of a 10 kHz sine at -0.5 dBFS | 3 LSB | 0.50 LSB | no figure (run stops) | 0.81 LSB | sine |
 | static_code_error: 8 DC inputs | 3 LSB | 0.96 LSB | no figure (run stops) | not finished | static |
-| first_conversion: first code after PD against steady state | 2 LSB | 0 LSB | not finished | 0 LSB | wake |
-| first_done_complete (project row): premature DONE pulses | 0 | 0 | not finished | 0 | wake |
+| first_conversion: first code after PD against steady state | 2 LSB | 0 LSB | 1 LSB | 0 LSB | wake |
+| first_done_complete (project row): premature DONE pulses | 0 | 0 | 0 | 0 | wake |
 | power at 100 kS/s (logic 1.03, analog 1.04, VREF 0.45 uW at typ) | 5 uW at typ | 2.53 uW | | (4.74 uW) | sine |
 | powerdown_current, clock running | 500 nA at fast | (30.1 nA) | | 759 nA, not met | powerdown |
 | trip_error after trim | 1.5 mV | 0.54 mV | 0.77 mV | 0.46 mV | trim |
@@ -77,8 +77,9 @@ loop variable that overwrote the trim code), fixed afterwards; the trim
 figures at typ are from `--samples 0`, the typical mismatch samples from the
 same bench with signoff's per-sample headers (comparator datasheet, section
 5). Figures in brackets are at corners where the specification sets no
-limit. The slow converter runs stop with "timestep too small" on the VREF
-node (design failures, entry 10).
+limit. The slow sine and static runs stop with "timestep too small" on the
+VREF node (design failures, entry 10); the slow wake run stopped once on PD
+and went through when repeated with abstol 1e-10.
 
 ## 3 Use
 
