@@ -152,7 +152,7 @@ Trip-point error after trim     0.54 mV, 15, 5, 1   ``signoff sim signoff/doudel
 Trip-point error after trim     0.77 mV, 7, 1, 1    ``signoff sim signoff/doudel.toml trim --corner slow --samples 0``
 Trip-point error after trim     0.46 mV, 10, 7, 1   ``signoff sim signoff/doudel.toml trim --corner fast --samples 0``
 Untrimmed error, middle code    17.3, 83.7, 41.3 mV the three runs above (typ, slow, fast)
-Trip-point error, mismatch      0.16 to 0.93 mV     ``tclsh benches/trim.tcl`` with signoff's headers of typ samples 1 to 5
+Trip-point error, mismatch      0.16 to 0.93 mV     ``signoff sim signoff/doudel.toml trim --corner typ`` (5 samples)
 Untrimmed error, mismatch       8.5 to 36.4 mV      same runs
 Trip-point error, mismatch      0.23 to 0.85 mV     ``signoff sim signoff/doudel.toml trim --corner slow --samples 5``
 Untrimmed error, mismatch       57.4 to 100.8 mV    same run (slow)
@@ -162,9 +162,6 @@ Alternating decisions           0 errors of 10      ``make alternate`` (``signof
 Input-referred noise (.noise)   0.44 LSB            ``signoff sim signoff/doudel.toml noise --corner typ``
 =============================== =================== =========================================================================
 
-The mismatch runs were started one sample at a time, outside signoff but with
-the header and netlist that ``signoff sim ... trim --corner typ --samples 5``
-writes for each sample, because that command starts all six runs at once.
 The slow and fast corners were run with mismatch by signoff itself, six
 searches at once. Two slow samples first stopped in their operating point
 (design failures, entry 9); the figures above are from the run after the

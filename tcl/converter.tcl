@@ -122,16 +122,9 @@ proc converter::deck {code input power_down stop waveforms step {options {}}} {
 proc converter::run {name code input power_down stop} {
     set waveforms [file join [spice::folder] $name.data]
     file delete $waveforms
-    if {[catch {spice::run $name [deck $code $input $power_down $stop $waveforms 2e-9]} log]} {
-        if {![string match -nocase "*timestep too small*" $log]} {
-            error $log $::errorInfo
-        }
-        puts "$name stopped with timestep too small; repeated with abstol 1e-10"
-        set name ${name}_retry
-        set waveforms [file join [spice::folder] $name.data]
-        file delete $waveforms
-        set log [spice::run $name [deck $code $input $power_down $stop $waveforms 2e-9 abstol=1e-10]]
-    }
+    lassign [spice::run_repeated $name \
+        [deck $code $input $power_down $stop $waveforms 2e-9] \
+        [deck $code $input $power_down $stop $waveforms 2e-9 abstol=1e-10]] -> log
     return [list $log [spice::waveforms $waveforms]]
 }
 

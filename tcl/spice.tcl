@@ -70,6 +70,20 @@ proc spice::run {name body} {
     return $text
 }
 
+# Runs deck as NAME; if ngspice stops it with 'timestep too small', says so
+# and runs the repeat deck once as NAME_retry. Any other failure stops the
+# bench. Returns the name of the run that ended and its log.
+proc spice::run_repeated {name deck repeat} {
+    if {![catch {run $name $deck} log]} {
+        return [list $name $log]
+    }
+    if {![string match -nocase "*timestep too small*" $log]} {
+        error $log $::errorInfo
+    }
+    puts "$name stopped with timestep too small; repeated as ${name}_retry"
+    return [list ${name}_retry [run ${name}_retry $repeat]]
+}
+
 # Lines of a log that make its results worthless.
 proc spice::errors {text} {
     set found {}

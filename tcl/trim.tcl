@@ -235,14 +235,8 @@ proc trim::deck {code levels idle step {options {}}} {
 proc trim::decisions {code levels idle} {
     variable count
     incr count
-    set name trim_$count
-    if {[catch {spice::run $name [deck $code $levels $idle 2e-9]} log]} {
-        if {![string match -nocase "*timestep too small*" $log]} {
-            error $log $::errorInfo
-        }
-        set name trim_${count}_retry
-        set log [spice::run $name [deck $code $levels $idle 0.25e-9 noopiter]]
-    }
+    lassign [spice::run_repeated trim_$count [deck $code $levels $idle 2e-9] \
+        [deck $code $levels $idle 0.25e-9 noopiter]] name log
     set vdd [spice::parameter vdd]
     set found {}
     for {set index 0} {$index < [llength $levels]} {incr index} {

@@ -74,9 +74,8 @@ Rows not met or without a figure stand in `signoff/pending` with the reason.
 The typical and fast sine and static figures are from runs whose bench
 printed every figure and then stopped on a fault of its own last lines (a
 loop variable that overwrote the trim code), fixed afterwards; the trim
-figures at typ are from `--samples 0`, the typical mismatch samples from the
-same bench with signoff's per-sample headers (comparator datasheet, section
-5). Figures in brackets are at corners where the specification sets no
+figures at each corner are from `signoff sim ... trim --corner X`, which runs
+the nominal search and the five mismatch samples. Figures in brackets are at corners where the specification sets no
 limit. The slow sine and static runs stop with "timestep too small" on the
 VREF node (design failures, entry 10); the slow wake run stopped once on PD
 and went through when repeated with abstol 1e-10.
