@@ -162,7 +162,7 @@ Alternating decisions           0 errors of 10      ``make alternate`` (``signof
 Input-referred noise (.noise)   0.44 LSB            ``signoff sim signoff/doudel.toml noise --corner typ``
 =============================== =================== =========================================================================
 
-The slow and fast corners were run with mismatch by signoff itself, six
+Each corner was run with mismatch by signoff itself, six
 searches at once. Two slow samples first stopped in their operating point
 (design failures, entry 9); the figures above are from the run after the
 fix. At the fast corner every sample chose INV = 7, the longest chain, so
