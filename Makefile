@@ -9,8 +9,9 @@ export TMPDIR := /tmp
 RTL     := $(wildcard rtl/*.sv)
 KIT     := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all build logic test test-tcl test-rtl signoff clean \
-        hold settle weights charge alternate extremes
+.SECONDARY:
+.PHONY: all build logic cosim test test-tcl test-rtl signoff clean \
+        hold settle weights charge alternate extremes cosim-check
 
 # ------------------------------------------------------------------------------
 # Main job: one typical-corner sine run of the transistor converter
@@ -23,9 +24,30 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: logic spice/dac_array.spice
+build: logic cosim spice/dac_array.spice
 
 logic: build/sar_logic.spice
+
+# ------------------------------------------------------------------------------
+# Co-simulation images of the control, one a process corner
+# ------------------------------------------------------------------------------
+
+CELLS      := $(KIT)/libs.ref/sg13g2_stdcell
+LIB_tt     := $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+LIB_ss     := $(CELLS)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+LIB_ff     := $(CELLS)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+PROCESSES  := tt ss ff
+
+cosim: $(foreach process,$(PROCESSES),build/cosim/sar_logic_$(process).vvp)
+
+build/cosim/cells_%.v: synth/cell_models.tcl
+	@mkdir -p build/cosim
+	tclsh synth/cell_models.tcl $(LIB_$*) $(CELLS)/verilog/sg13g2_stdcell.v $@
+
+# Icarus warns of every timing check of the kit's models; the log keeps them.
+build/cosim/sar_logic_%.vvp: cosim/sar_cosim.v build/sar_logic.v build/cosim/cells_%.v
+	iverilog -gspecify -o $@ -s sar_cosim $^ $(CELLS)/verilog/sg13g2_udp.v > $@.log 2>&1 \
+	    || { cat $@.log; exit 1; }
 
 build/sar_logic.v: $(RTL) synth/synth.tcl
 	@mkdir -p build
@@ -73,6 +95,9 @@ charge:
 
 alternate: build
 	for corner in slow fast; do signoff sim $(CONFIG) alternate --corner $$corner; done
+
+cosim-check: build
+	for corner in typ slow; do signoff sim recorded/runs.toml cosim_check --corner $$corner; done
 
 extremes: build
 	for corner in typ slow fast; do signoff sim $(CONFIG) static --corner $$corner --at extremes=1; done

@@ -42,15 +42,23 @@ foreach input $inputs value $codes residual [measure::residuals $inputs $codes] 
 }
 puts "code_error_lsb = [format %.4f [measure::code_error $inputs $codes]]"
 
+# The co-simulated deck meters the analog blocks, VREF and the control's
+# boundary cells. At the typical corner the control's transistor netlist is
+# run again on this run's CLK, PD and DEC and its supply replaces the
+# boundary cells, which stand in for its own input and output gates.
 set from [dict get [lindex $results 0] sample]
 set to [dict get [lindex $results end] sample]
 set power [converter::power $waves $corner $from $to]
-set total 0.0
-foreach name {logic analog vref} {
+foreach name {analog vref} {
     puts "power_${name}_uw = [format %.4f [dict get $power $name]]"
-    set total [expr {$total + [dict get $power $name]}]
 }
-puts "power_uw = [format %.4f $total]"
+puts "power_boundary_uw = [format %.4f [dict get $power logic]]"
+if {[spice::setting CORNER] eq "typ"} {
+    lassign [converter::logic_power sine_logic $waves $corner $from $to] logic seconds
+    puts "power_logic_uw = [format %.4f $logic]"
+    puts "power_uw = [format %.4f [expr {[dict get $power analog] + [dict get $power vref] + $logic}]]"
+    puts "logic_analysis_s = [format %.1f $seconds]"
+}
 puts "analysis_s_per_conversion = [format %.1f [expr {[converter::analysis_seconds $log] * $period / ($stop - $release) * 12}]]"
 puts "cur = [dict get $code cur]"
 puts "inv = [dict get $code inv]"

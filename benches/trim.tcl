@@ -33,15 +33,17 @@ set vtrim [spice::parameter vtrim]
 set start [clock milliseconds]
 set code [trim::search]
 set trials $trim::count
+set seconds $trim::seconds
 puts [format "search: %d runs, %.0f s" $trials [expr {([clock milliseconds] - $start) / 1000.0}]]
 
 # The found code trips below vtrim by less than one DEL step.
 set trimmed [trip $code [expr {$vtrim - 0.008}] [expr {$vtrim + 0.002}] 0.0001]
 
-# The history launches already show the mid code deciding 1 at 0.75 V and
-# 0 at 0.25 V.
+# The history launches sit about 0.25 V above and below each trial level,
+# so trials within 0.12 V of vtrim keep both on their side of a trip point
+# up to 0.12 V away from vtrim.
 set middle {cur 8 inv 4 del 8}
-set untrimmed [trip $middle 0.25 0.75 0.0005]
+set untrimmed [trip $middle [expr {$vtrim - 0.12}] [expr {$vtrim + 0.12}] 0.0005]
 
 puts "trip_v = [format %.5f $trimmed]"
 puts "untrimmed_trip_v = [format %.4f $untrimmed]"
@@ -51,3 +53,4 @@ puts "cur = [dict get $code cur]"
 puts "inv = [dict get $code inv]"
 puts "del = [dict get $code del]"
 puts "search_runs = $trials"
+puts "search_cpu_s = [format %.1f $seconds]"

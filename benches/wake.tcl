@@ -44,8 +44,7 @@ lassign [converter::run wake $code $input $pd $stop] log waves
 # ------------------------------------------------------------------------------
 
 # The first code is DATA at the first DONE after the release, whatever it
-# reports; the steady code is that of the last conversion of the episode. A
-# DONE whose sample did not start after the release is counted as premature.
+# reports; the steady code is that of the last conversion of the episode.
 set results [converter::conversions $waves $corner]
 set first {}
 set steady {}
@@ -61,12 +60,7 @@ foreach input $inputs release $releases {
     if {[llength $episode] < 2} {
         error "the episode released at [format %.4g $release] s gave [llength $episode] conversions"
     }
-    foreach result $episode {
-        set sample [dict get $result sample]
-        if {$sample eq "" || $sample < $release} {
-            incr premature
-        }
-    }
+    incr premature [measure::premature_dones $episode $release]
     set codes [lmap result $episode {dict get $result code}]
     puts [format "input %.4f V released at %.4f us codes %s" $input [expr {$release * 1e6}] $codes]
     lappend first [lindex $codes 0]

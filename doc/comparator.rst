@@ -105,25 +105,9 @@ CUR   current = base x (1 + (CUR0/2 + CUR1 + 2 CUR2 + 4 CUR3)/16) 1 to 1.47 x ba
 DEL   buffer pairs = DEL0 + 2 DEL1 + 4 DEL2 + 8 DEL3        0 to 15 pairs
 ===== ==================================================== ==========================
 
-One CUR step of 1/32 changes the starved delay by at most 3.1 %, about
-13 ns at the trip point, and the DEL range (30 to 44 ns over the corners) is
-more than twice that, so DEL always bridges a CUR step. A single launch at
-T = 0.5 V, run outside the signoff benches on the schematic, gave the delays
-below (code written as CUR, INV, DEL).
-
-====== ================= ================= ================= ==============
-Corner 0, 0, 0 (ns)      15, 0, 0 (ns)     0, 7, 0 (ns)      DEL step (ns)
-====== ================= ================= ================= ==============
-typ    225               160               700               2.3
-slow   408               298               not measured      2.9
-fast   151               109               536               2.0
-====== ================= ================= ================= ==============
-
-The target is half a period, 417 ns. The slow corner therefore has 29 % of
-spare delay below and the fast corner 28 % above, against about 8 % for three
-sigma of mismatch and 20 % of margin. Single launches at 0.49 and 0.51 V
-gave a gain of about 1.8 ns/mV at fast, 2.5 ns/mV at typ and 2.9 ns/mV at
-slow near the trip point, so a DEL step is 0.8 to 1.2 mV.
+One CUR step of 1/32 changes the starved delay by at most 3.1 %. DEL must
+bridge a CUR step, and the trim search stops with an error where the whole
+DEL range does not reach the next CUR step.
 
 The trim search (``tcl/trim.tcl``, ``trim::search``) takes one field at a
 time, because each field alone is monotone in delay at every corner while no
@@ -131,10 +115,15 @@ single order of all 2048 codes is. It first bisects INV at the fastest CUR
 and DEL = 0 for the longest chain that still decides 1 at T = vtrim, then CUR
 at that INV, then DEL. The result is the slowest code that decides 1, whose
 trip point lies less than one DEL step below vtrim. Each trial is a
-transient at the converter's cadence: launches at T = 0.75 V and 0.25 V, which
-must decide 1 and 0, then the trial launch at T = vtrim, with T driven
-through the source resistance onto 3.2 pF of cap_cmim. A search takes 12 to
-15 trials. It stops with an error when a run fails, when DEC is neither low
+transient at the converter's cadence, as in a conversion: sample_switch
+samples the trial level onto the DAC array through the 1 kOhm source, and
+after SMP falls T floats while dac_driver steps bits 9 and 8 to place it
+about 0.25 V above and below the trial level for two history launches, which
+must decide 1 and 0, and then back at the trial level for the trial launch.
+SMP, LAUNCH, DCLK and the DAC bits come through kit buffers. The input
+device's channel charge at launch therefore stays on T, as in the converter,
+and lowers the trip point by about 0.3 mV against T held by the source. A
+search takes 12 to 14 trials and 200 to 240 s of CPU. It stops with an error when a run fails, when DEC is neither low
 nor high, when a history launch decides wrongly, when a field does not
 switch between its ends or when DEL does not reach the next CUR step.
 
@@ -177,11 +166,8 @@ below 1 MHz gives about 60 % of its power. The starved stages' own noise is
 not included. The stretch line of the specification is 0.3 LSB, which is not
 met.
 
-The energy of ten decisions at T within 3 mV of the trip point was 10.9 pJ at
-typ (schematic, one transient outside the signoff benches), 1.09 uW at ten
-decisions in 10 us against the 1.5 uW budget. A decision at 0.75 V took
-1.42 pJ and one at 0.25 V, where the VCCS barely starts, 0.08 pJ. The leakage
-between decisions was 3.4 nA.
+The comparator's power in conversion is part of the analog supply of the
+sine bench (section 2 of the README gives it by supply).
 
 6 Notes
 -------

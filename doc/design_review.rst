@@ -136,7 +136,7 @@ The following table lists the cases found in the second reading of the plan.
      - Fix
      - Covered by
      - Status
-   * - S1
+   * - P1
      - PD resets the stored bits, so the first gated edge R0 after release
        would load DATA from a conversion that never took place and raise
        DONE. Firmware waiting for DONE reads 0 or 1 instead of the input.
@@ -148,7 +148,7 @@ The following table lists the cases found in the second reading of the plan.
        wake bench (row first_conversion) and the project's row
        first_done_complete.
      - Fixed: the Icarus test checks the first DONE after each release, and the wake bench counts 0 premature DONE pulses at typ, slow and fast.
-   * - S2
+   * - P2
      - The switch's tracking lag at 29.7 mV/us with tau of 30 to 90 ns adds a
        third harmonic of about 0.32 LSB rms, so a model sampler without
        tracking reports 56.7 dB where the converter gives 55.2 dB.
@@ -159,7 +159,7 @@ The following table lists the cases found in the second reading of the plan.
      - settle bench (tau at three input levels, each corner); the model bench
        (row sndr) once it exists.
      - Not built, listed as model_tracking. The settle bench prints tau at 0.03, 0.5 and 0.97 V at each corner (5.1 to 33.9 ns, ``signoff sim signoff/doudel.toml settle`` at typ, slow and fast).
-   * - S3
+   * - P3
      - At R3 stored[9] must take the old DEC while decision_ff replaces it on
        the same edge. A routed clock to stored[9] later than decision_ff's
        clock-to-Q corrupts codes, and an input delay of a fraction of the
@@ -170,3 +170,153 @@ The following table lists the cases found in the second reading of the plan.
        covers this path.
      - flow bench (row flow_hold_slack) once it exists.
      - Not built, listed as flow_dec_hold; the rule stands in the logic datasheet.
+
+4 Review of the first cut
+=========================
+
+The first cut, every block as transistors with the control as kit cells, was
+read block by block and its short benches were run again. The following
+table lists the faults found, with the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - The noise bench integrates only the noise on NBDN referred to T,
+       0.440 LSB at typ, and leaves out the starved stages and NBUP's mirror,
+       so the total is near 0.6 LSB. The input device is in strong inversion
+       (gm/Id 6.2 at 409 nA), not in moderate inversion as its comment said.
+     - Major
+     - The estimate covers every device that sets the decision at each
+       corner's trim code. Budget 0.30 LSB. The core is re-sized to meet it.
+     - noise bench (row noise_stretch); the model's noise line (row sndr).
+     - STATUS_S1
+   * - S2
+     - The gate current of the thin-oxide NMOS input droops T by 1.27 LSB
+       over 8.3 us at the fast corner, with the signal.
+     - Major
+     - An input device with far less gate current (lv PMOS) or another
+       structure within the droop budget.
+     - ``make hold`` at fast at 1.32 and 1.08 V; static bench at fast; the
+       model's droop line.
+     - Open, listed as hold_droop: the input device is unchanged.
+   * - S3
+     - The control's cells leak 632 nA at the fast corner in power-down, of
+       741 nA in all.
+     - Major
+     - The control on a switched supply behind a PMOS header, with always-on
+       isolation gates and its reset held until the supply is up.
+     - powerdown bench (rows powerdown_current and its stretch row), a
+       logic_wake deck at every corner, wake bench.
+     - Not built, listed as control_power_gating and logic_wake; STATUS_S3
+   * - S4
+     - VREF behind 10 Ohm with only junctions on it stops the slow runs with
+       "timestep too small"; the repeat with abstol 1e-10 A is another
+       simulation.
+     - Major
+     - VREF decoupled on the macro by cap_cmim. No figure from a run
+       repeated with looser tolerances.
+     - sine and static benches at slow (rows function, static_code_error).
+     - Fixed in the circuit: 1.95 pF of cap_cmim in dac_driver, and no run
+       is repeated. STATUS_S4
+   * - S5
+     - The trim bench holds T on the 1 kOhm source, so the input device's
+       channel charge at launch (about 0.47 mV on a floating top plate) is
+       absorbed there but kept in the converter.
+     - Major
+     - The trim bench samples T through sample_switch onto the DAC array,
+       steps it by the bottom plates and makes LAUNCH and DCLK with kit cells.
+     - trim bench (rows trip_error, trip_error_mismatch); static bench.
+     - Fixed: the trim deck floats T; its trip point at typ is 0.31 mV
+       lower than with T on the source. STATUS_S5
+   * - S6
+     - One conversion costs 490 s of CPU, 86 % of it in the control's 1430
+       kit transistors, and the whole run needs about 800 core-minutes.
+     - Fatal
+     - The control co-simulated through d_cosim in the converter benches;
+       its power from a transistor run driven by the same run's inputs.
+     - the CPU table of the README from CI's log; ``make cosim-check``.
+     - STATUS_S6
+   * - S7
+     - Figures of the results table came from runs that signoff voided, and
+       the comparator's delay tables from decks outside the repository.
+     - Minor
+     - Every figure from a finished signoff run that it names; the decks
+       behind a table are committed, or the table goes.
+     - the CI log.
+     - Fixed: the README and ``signoff/pending`` quote finished runs only;
+       the comparator's delay table and the logic datasheet's Liberty
+       estimate and transistor table, whose decks were not committed, are
+       gone.
+   * - S8
+     - Measurement code that feeds rows has no test: a dropped sign in the
+       power, swapped edges, an inverted bisection branch or an AND in the
+       premature-DONE count all pass.
+     - Major
+     - Known-answer tests of each, and refusal of a failed measure, a
+       'timestep too small' log and a garbled waveform.
+     - ``tclsh tests/all.tcl``.
+     - Fixed: tests/converter.test, tests/spice.test and tests/measure.test
+       hold these cases; four of them found faults in the waveform reader
+       and the edge finder, which were mended.
+   * - S9
+     - SMP, LAUNCH, DCLK, DEC and DAC[9:0] carry no wire load, and the hand-off
+       at R3 was never measured at fast with DEL = 0.
+     - Minor
+     - Wire-load estimates on those nets; the flow's DEC constraint.
+     - sine bench at fast (row function); flow (row flow_hold_slack).
+     - Wire loads added in ``spice/doudel.spice``; STATUS_S9 The flow is not
+       built (flow_dec_hold).
+
+5 Review of the revised plan
+============================
+
+The plan revised for the points above was read once more. The following
+table lists the faults found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - Q1
+     - About 60 % of the noise power is flicker, which more current does not
+       reduce, so scaling the comparator's power leaves 55.3 to 55.8 dB.
+     - Major
+     - The noise bench prints the noise device by device; the input device's
+       area is set by flicker, the charge on T and the 48 fF line together;
+       budget lines may trade while their sum stays at most 0.49 LSB.
+     - noise bench (row noise_stretch), the charge and hold runs, trim bench
+       at fast, model (row sndr).
+     - STATUS_Q1
+   * - Q2
+     - If isolation follows PD while the reset waits for the switched supply,
+       flip-flops not yet reset drive the pins while VDDL ramps, and DONE can
+       pulse with DATA unknown.
+     - Major
+     - Isolation and reset released by one always-on enable that needs PD low
+       and VDDL good, its detector off in power-down.
+     - logic_wake deck at every corner (project row); powerdown bench.
+     - Not built, listed as logic_wake.
+   * - Q3
+     - The analog part alone costs about 69 s of the 75 s line per
+       conversion, and with trim searches, model, faults and the control's
+       power run the total passes 240 core-minutes.
+     - Major
+     - One co-simulated conversion and one floating-T trim search timed
+       first; no 2 ns step where a run converges without it; faults on the
+       shortest bench; the CPU table from CI's log.
+     - the README's CPU table.
+     - STATUS_Q3

@@ -59,7 +59,7 @@ drain at VDD while it is deselected, and the shunt was taken out.
 With that fixed, the converter decks still stopped the same way at the first
 comparator decision after release (about 4.9 us at the typical corner) when
 the longest time step was 10 or 20 ns. Runs of the comparator alone (the trim
-deck, by hand) placed the stop where the latch output enters the buffer
+deck, outside the benches) placed the stop where the latch output enters the buffer
 chain: with the chain's input tied low the deck ran through at 10 ns, and with
 the 5 um slow devices of the DEL pairs shortened to 1 um it ran through at
 20 ns. Shunts of 1 TOhm or 1 GOhm, gmin of 1e-10, itl4 = 100, maxord = 2,
@@ -114,7 +114,8 @@ gmin and source stepping failed, ngspice gave up with every node nan, and the
 repeat with a shorter step failed the same way. The same deck with ``.option
 noopiter``, which starts from gmin stepping instead of a plain Newton run,
 found the operating point and decided as expected (a run of the failing deck
-by hand). The repeated trial now sets noopiter as well as the shorter step.
+outside the benches). Every trial deck now sets noopiter, and none is
+repeated.
 
 10 Runs stopped on the VREF node
 ================================
@@ -128,7 +129,7 @@ picosecond, and the 10 Ohm make Newton's check of the source current
 (abstol 1e-12 A by default) far stricter than its check of the node voltage.
 A 20 fF wire load on VREF and the solver options of failure 5 did not cure
 it. With abstol = 1e-10 A the slow static deck, cut at 14 us, ran past the
-12.9 us where it had stopped (one run by hand). A first repeat at a 1 ns
+12.9 us where it had stopped (one run outside the benches). A first repeat at a 1 ns
 step was given up, because it doubles the time points of a run that already
 takes an hour or more. The converter benches now repeat such a run once at 2 ns with abstol
 = 1e-10 A, a tolerance far below the microamperes of the supplies that the
@@ -137,9 +138,9 @@ power figures average. The slow wake run, which had stopped on the PD pin at
 still stopped on VREF, at 20.0 us. The slow static deck cut at 22 us, with the default
 abstol and a cap_cmim of 11 um by 11 um (about 0.18 pF) or of 36 um by 36 um
 (about 2 pF) from VREF to ground, ran through in both cases (two runs by
-hand, 12.5 min of CPU each). Decoupling VREF on the macro is therefore the
-fix to build next; it is not in the schematic yet, so no figure above
-depends on it.
+hand, 12.5 min of CPU each). VREF is now decoupled on the macro by a
+cap_cmim of 36 um by 36 um (1.95 pF) in dac_driver, and the repeat with a
+looser abstol is gone: a converter run that stops is a failed run.
 
 11 Converter runs longer than the plan
 ======================================
@@ -148,10 +149,12 @@ At the typical corner the 10-conversion sine run took longer than the
 bench's first 60-minute time-out, and so did the static and wake runs, with
 up to 13 runs sharing the machine's 8 cores. With the 2 ns step a 14 us
 converter deck (one conversion after release) took 669 s of analysis by
-itself (a run by hand of the sine deck cut at 14 us). The deck holds 1716
+itself (a run outside the benches of the sine deck cut at 14 us). The deck holds 1716
 MOS, 1430 of them in the control's kit cells, and the 2 ns step alone means
-7000 time points in 14 us. The time-outs of the converter benches are now
-300 minutes; the CPU figures stand in the README's CPU table.
+7000 time points in 14 us. The control now runs in the converter benches as
+its cell netlist in Icarus through d_cosim, with cell delays from the kit's
+Liberty, and only its boundary cells stay at transistor level. The CPU
+figures stand in the README's CPU table.
 
 12 Sine and static benches stopped after their figures
 ======================================================
@@ -160,5 +163,66 @@ The first typical sine and static runs to reach their end printed the codes,
 code error and power, then stopped with "missing value to go with key": the
 loop over the printed codes used the name ``code``, which also held the trim
 code, so printing the trim code failed and signoff took no figure. The loop
-variable is now ``value``; the tail of the sine bench was run again by hand
+variable is now ``value``; the tail of the sine bench was run again outside the benches
 on the saved waveforms of that run and printed every figure.
+
+13 Boundary cells held at mid-rail by the co-simulated control
+==============================================================
+
+The first co-simulated converter deck drew 13.4 uA from the control's supply
+in power-down and in most of the first conversion (one conversion at typ,
+run outside the benches). The dac_bridge of DAC0 sat at its undefined level, half the
+supply, so its output inverter conducted from rail to rail. d_cosim starts
+every output at 0 and reports each later change, but the changes that the
+cell models make while they settle from unknown at time 0 did not reach
+ngspice, so DAC0 stayed unknown until it first changed, 11.7 us into the run.
+The wrapper ``cosim/sar_cosim.v`` now turns every output into a known level
+that is 0 in reset (SMP and DAC9 leave inverted), so nothing has to change at
+time 0. The same deck then drew about 0.1 uA from that supply.
+
+14 Transistor control power run at a 1 ns step
+==============================================
+
+The first transistor run of the control for the sine bench's power took
+419 s of CPU for one conversion after release (one conversion at typ, run
+outside the benches), with about 460 time points in every half cycle, also in power-down.
+Its ``.tran 1n`` print step is also ngspice's default longest step. With a
+print step of 100 ns the same run took 185 s and gave the control's power
+within 0.03 % (1.0894 against 1.0890 uW).
+
+15 Timestep too small on a static trim pin
+==========================================
+
+The first co-simulated sine run at typ stopped at 57.5 us with "timestep too
+small" on DEL3, a static pin driven through 1 kOhm with 10 fF of wiring, while
+the chain's reset edge crossed the DEL3 buffer pair. The same deck cut at
+60 us stopped at the same time again, and ran through with 100 fF on each
+trim pin or with a 1.5 ns longest step (three runs outside the benches). The pin's
+10 ps time constant is far below anything else in the deck, and 10 fF is
+also short of the wire from a microcontroller's register to the macro. The
+converter benches now give every trim pin and PD 100 fF of wiring (about
+500 um of Metal2).
+
+16 Co-simulated codes that depend on the time step
+==================================================
+
+The co-simulation check (``make cosim-check``) converted 0.314 and 0.707 V
+with the control in Icarus at a 2 ns and a 1 ns longest step and as kit
+transistors at 2 ns. At typ the transistor control and the 1 ns run gave 320
+and 727, and the 2 ns run 319 and 726. At slow the 2 ns run gave 768 and 896
+and the 1 ns run 319 and 725. In the slow 2 ns run stored[9] took the new
+DEC at R3 instead of bit 9: the adc_bridge passes an input change at the
+next time point after its crossing, so CLK and DEC can reach Icarus together
+when one step spans both. The converter benches now run at a 1 ns longest
+step, and d_cosim's output delay equals that step, so no output change is
+later than one step after its Icarus event.
+
+17 Timestep too small at the output bridges
+===========================================
+
+At a 1 ns longest step the typical sine deck stopped at 4.89 us with
+"timestep too small" on VREF, also when cut at 8 us (one run outside the
+benches). The dac_bridge outputs switched in 50 ps, far faster than any step
+around them. With 200 ps edges, about those of a kit gate, the same deck ran
+through 8 us, and so did it with 1 TOhm shunts on every node (two runs
+outside the benches). The bridges now switch in 200 ps.

@@ -56,7 +56,7 @@ XMP     A    ENB   Y    VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.05
 * Voltage-controlled current source
 * MIN is the only device on T. Its drain is cut from the mirror and held at VSS
 * between decisions, so it draws nothing and every launch starts alike.
-XMIN    ND    T     VSS   VSS  sg13_lv_nmos w=0.15u l=6u    ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ 0.9 um2 of gate, moderate inversion at 0.5 V
+XMIN    ND    T     VSS   VSS  sg13_lv_nmos w=0.15u l=6u    ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ 0.9 um2 of gate, strong inversion at 0.5 V (gm/Id 6.2 at 409 nA)
 XMSW    NA    EN    ND    VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ cut switch, Vds a few mV
 XMCLD   ND    ENB   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ input drain clamp
 XMPD    NA    NA    VDD   VDD  sg13_lv_pmos w=2.85u l=1u    ng=19 as=0.510p ad=0.510p ps=9.80u  pd=9.80u   $ input diode, 19 unit fingers, so the base mirrors 16/19

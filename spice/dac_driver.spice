@@ -36,4 +36,13 @@ XN1 B1 D1 VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XP0 B0 D0 VREF VREF sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XP9
 XN0 B0 D0 VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XN9
 
+* ------------------------------------------------------------------------------
+* Reference decoupling
+* ------------------------------------------------------------------------------
+* The array takes up to 0.8 pC from VREF when bit 9 switches. Without local
+* charge, VREF is the bench's 10 Ohm with only junctions on it, and the slow
+* runs stop there with 'timestep too small'.
+
+XCREF VREF VSS cap_cmim w=36u l=36u  $ 1.95 pF, settles a bit-9 step through 10 Ohm in 20 ns
+
 .ends dac_driver

@@ -1,5 +1,5 @@
 # ==============================================================================
-# measure.tcl -- code error and code reading for the converter
+# measure.tcl -- code error, code reading and premature DONE pulses
 # ==============================================================================
 
 namespace eval measure {}
@@ -102,4 +102,28 @@ proc measure::code {levels supply} {
         set weight [expr {$weight * 2}]
     }
     return $code
+}
+
+# ------------------------------------------------------------------------------
+# Conversions after a power-down release
+# ------------------------------------------------------------------------------
+
+# Number of DONE pulses of one episode whose sample is missing or ended
+# before the release: their codes do not belong to an input taken after
+# wake-up.
+proc measure::premature_dones {episode release} {
+    numbers "the release" [list $release]
+    set count 0
+    foreach result $episode {
+        set sample [dict get $result sample]
+        if {$sample eq ""} {
+            incr count
+            continue
+        }
+        numbers "the sample of the DONE at [dict get $result done] s" [list $sample]
+        if {$sample < $release} {
+            incr count
+        }
+    }
+    return $count
 }

@@ -70,20 +70,6 @@ proc spice::run {name body} {
     return $text
 }
 
-# Runs deck as NAME; if ngspice stops it with 'timestep too small', says so
-# and runs the repeat deck once as NAME_retry. Any other failure stops the
-# bench. Returns the name of the run that ended and its log.
-proc spice::run_repeated {name deck repeat} {
-    if {![catch {run $name $deck} log]} {
-        return [list $name $log]
-    }
-    if {![string match -nocase "*timestep too small*" $log]} {
-        error $log $::errorInfo
-    }
-    puts "$name stopped with timestep too small; repeated as ${name}_retry"
-    return [list ${name}_retry [run ${name}_retry $repeat]]
-}
-
 # Lines of a log that make its results worthless.
 proc spice::errors {text} {
     set found {}
@@ -148,7 +134,7 @@ proc spice::waveforms {path} {
         }
         set index 0
         foreach word $words {
-            if {![string is double -strict $word]} {
+            if {![string is double -strict $word] || ![regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $word]} {
                 close $stream
                 error "$path line $row holds '$word', not a number"
             }
@@ -157,6 +143,9 @@ proc spice::waveforms {path} {
         }
     }
     close $stream
+    if {$row < 2 || [llength [lindex $columns 0]] == 0} {
+        error "$path holds no samples"
+    }
     set found [dict create]
     foreach name $names column $columns {
         dict set found $name $column
@@ -167,6 +156,12 @@ proc spice::waveforms {path} {
 # Times at which a signal crosses a level in one direction (rise or fall),
 # interpolated between samples.
 proc spice::crossings {times values level direction} {
+    if {$direction ni {rise fall}} {
+        error "crossing direction '$direction' is neither rise nor fall"
+    }
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "a signal of [llength $values] samples at [llength $times] times has no crossings to find"
+    }
     set found {}
     set previous_time [lindex $times 0]
     set previous [lindex $values 0]
@@ -174,7 +169,7 @@ proc spice::crossings {times values level direction} {
         set up [expr {$previous < $level && $value >= $level}]
         set down [expr {$previous > $level && $value <= $level}]
         if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
-            lappend found [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+            lappend found [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / double($value - $previous)}]
         }
         set previous_time $time
         set previous $value
@@ -205,5 +200,5 @@ proc spice::at {times values time} {
     if {$t1 == $t0} {
         return $v0
     }
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / double($t1 - $t0)}]
 }

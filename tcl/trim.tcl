@@ -7,8 +7,9 @@ if {[namespace which -command ::spice::run] eq ""} {
 }
 
 namespace eval trim {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable count 0
+    variable root    [file dirname [file dirname [file normalize [info script]]]]
+    variable count   0
+    variable seconds 0.0
 
     # Weight of each bit: CUR in 1/32 of the base current, INV in starved
     # pairs, DEL in buffer pairs
@@ -19,8 +20,14 @@ namespace eval trim {
     # Nominal delays at the typical corner and T = 0.5 V, in ns
     variable nominal {offset 90 pair 51 step 1.9}
 
-    # Cadence history ahead of each trial launch
-    variable history {0.75 0.25}
+    # Cadence history ahead of each trial launch, T against the trial level
+    variable history {0.25 -0.25}
+
+    # DAC code while sampling: bit 9 high, B9 at 0 V, every other B at VREF
+    variable sampling 512
+
+    # SMP falls this long before the first launch, in s
+    variable lead 50e-9
 }
 
 # ------------------------------------------------------------------------------
@@ -124,6 +131,7 @@ proc trim::bisect {count trial} {
 proc trim::corner {} {
     return [dict create \
         vdd     [spice::parameter vdd] \
+        vref    [spice::parameter vref] \
         fclk    [spice::parameter fclk] \
         vtrim   [spice::parameter vtrim] \
         rsource [spice::parameter rsource]]
@@ -161,82 +169,169 @@ proc trim::schedule {corner launches idle} {
     return [list $rises $falls $samples [expr {[lindex $samples end] + 1e-9}]]
 }
 
-# A comparator deck: one launch a cycle with T at each of levels in turn.
-# T takes its next level 5 ns after the edge that ends a launch, as the DAC
-# does after the decision. Prints decision<k> (DEC in volts) for each launch.
-# options are extra .option words, such as noopiter.
-proc trim::deck {code levels idle step {options {}}} {
+# DAC code that moves T by offset volts from the level sampled under the
+# sampling code. Each step of the code lowers T by about VREF / 1024.
+proc trim::dac_code {offset vref} {
+    variable sampling
+    set value [expr {$sampling - round($offset * 1024 / $vref)}]
+    if {$value < 0 || $value > 1023} {
+        error "the DAC cannot move T by [format %.4f $offset] V from the sampled level"
+    }
+    return $value
+}
+
+# PWL of a logic signal that starts at initial (0 or 1) and takes each
+# {time level} of changes with a 1 ns edge.
+proc trim::logic {initial changes} {
+    set level [expr {$initial ? "{vdd}" : "0"}]
+    set points [list 0 $level]
+    foreach {start value} $changes {
+        lappend points [time $start] $level
+        set level [expr {$value ? "{vdd}" : "0"}]
+        lappend points [time [expr {$start + 1e-9}]] $level
+    }
+    return "pwl([join $points { }])"
+}
+
+proc trim::driven {name initial changes} {
+    return [join [list \
+        [format "v%-8s %-14s 0 %s" $name ${name}_source [logic $initial $changes]] \
+        [format "x%-8s %-14s %-14s vdd 0 sg13g2_buf_1" $name $name ${name}_source]] \n]
+}
+
+# A trial deck: T sampled at the last of levels, then one launch a cycle with
+# the bottom plates moving T near each of levels in turn. The DAC takes its
+# next code 5 ns after the edge that ends a launch, as the control does after
+# each rising clock edge. Prints decision<k> (DEC in volts) and top<k> (T at
+# the launch) for each launch.
+#
+# The longest step is 2 ns: with 10 or 20 ns the kit's MOS models stop with
+# 'timestep too small' where the comparator's edge enters the buffer chain.
+# At the slow corner the plain Newton run of the operating point fails for
+# many codes, and ngspice then gives up with every node nan; starting from
+# gmin stepping reaches it, so the deck sets noopiter.
+proc trim::deck {code levels idle} {
     variable root
+    variable sampling
+    variable lead
     set corner [corner]
-    set edge 1e-9
     set half [expr {0.5 / [dict get $corner fclk]}]
     lassign [schedule $corner [llength $levels] $idle] rises falls samples stop
 
-    set launch [list 0 0]
-    set clock [list 0 0]
-    set top [list 0 [lindex $levels 0]]
-    foreach rise $rises fall $falls level [lrange $levels 1 end] {
-        lappend launch [time $rise] 0 [time [expr {$rise + $edge}]] "{vdd}" \
-            [time $fall] "{vdd}" [time [expr {$fall + $edge}]] 0
-        lappend clock [time $fall] 0 [time [expr {$fall + $edge}]] "{vdd}" \
-            [time [expr {$fall + $half}]] "{vdd}" [time [expr {$fall + $half + $edge}]] 0
-        if {$level ne ""} {
-            lappend top [time [expr {$fall + 5e-9}]] [lindex $top end] \
-                [time [expr {$fall + 5e-9 + $edge}]] $level
+    # The operating point already holds T at VIN, so SMP needs no sampling
+    # cycle. It falls lead seconds before the first launch, and the first
+    # code follows 5 ns later, after the switch has opened.
+    set release [expr {$idle - $lead}]
+    if {$release < 2e-9} {
+        error "an idle time of $idle s leaves no time to sample before the first launch"
+    }
+    set input [lindex $levels end]
+    set codes [lmap level $levels {dac_code [expr {$level - $input}] [dict get $corner vref]}]
+    set updates [list [expr {$release + 5e-9}]]
+    foreach fall [lrange $falls 0 end-1] {
+        lappend updates [expr {$fall + 5e-9}]
+    }
+
+    # LAUNCH from F to R, the decision clock high from R to the next F
+    set launch {}
+    set clock {}
+    foreach rise $rises fall $falls {
+        lappend launch $rise 1 $fall 0
+        lappend clock $fall 1 [expr {$fall + $half}] 0
+    }
+    set drivers [list \
+        [driven smp 1 [list $release 0]] \
+        [driven launch 0 $launch] \
+        [driven dclk 0 $clock]]
+
+    # DAC bits. Bits that hold one level through the run share one buffer
+    # for that level, which saves about 8 % of a trial's CPU.
+    set held {}
+    set inputs {}
+    for {set bit 0} {$bit < 10} {incr bit} {
+        set first [expr {($sampling >> $bit) & 1}]
+        set level $first
+        set changes {}
+        foreach update $updates value $codes {
+            if {(($value >> $bit) & 1) != $level} {
+                set level [expr {1 - $level}]
+                lappend changes $update $level
+            }
+        }
+        if {[llength $changes]} {
+            lappend drivers [driven d$bit $first $changes]
+            lappend inputs d$bit
+        } else {
+            lappend inputs held$first
+            if {$first ni $held} {
+                lappend held $first
+                lappend drivers [driven held$first $first {}]
+            }
         }
     }
 
+    set plates [join [lmap bit {0 1 2 3 4 5 6 7 8 9} {string cat b $bit}] { }]
     set lines [list \
         [spice::header] \
         ".include \"$root/spice/comparator.spice\"" \
+        ".include \"$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\"" \
         "" \
+        "* supplies, VREF behind the bench's 10 Ohm" \
         "vdd       vdd            0 {vdd}" \
+        "vref      vref_source    0 {vref}" \
+        "rref      vref_source    vref 10" \
         "" \
-        "* LAUNCH from F to R, the decision clock high from R to F, 1 ns edges through 1 kOhm" \
-        "vlaunch   launch_source  0 pwl([join $launch { }])" \
-        "rlaunch   launch_source  launch 1k" \
-        "vdclk     dclk_source    0 pwl([join $clock { }])" \
-        "rdclk     dclk_source    dclk 1k" \
+        "* input at the trial level through the source resistance" \
+        "vin       vin_source     0 pwl(0 [format %.6g $input])" \
+        "rin       vin_source     vin {rsource}" \
         "" \
-        "* T through the source resistance onto the DAC capacitance (3.2 pF)" \
-        "vtop      top_source     0 pwl([join $top { }])" \
-        "rtop      top_source     t {rsource}" \
-        "xdac      t              0 cap_cmim w=46u l=46u" \
+        "* SMP, LAUNCH, DCLK and the DAC code, 1 ns edges through kit buffers" \
+        {*}$drivers \
         "" \
         [pins cur [dict get $code cur] 4] \
         [pins inv [dict get $code inv] 3] \
         [pins del [dict get $code del] 4] \
         "" \
+        "* T floats on the array once SMP falls, as in a conversion" \
+        "xswitch   vin t x smp vref vdd 0 sample_switch" \
+        "xdac      t x $plates 0 dac_array" \
+        "xdriver   [join $inputs { }] $plates vref 0 dac_driver" \
         "xcomparator t launch dclk cur0 cur1 cur2 cur3 inv0 inv1 inv2 del0 del1 del2 del3 dec vdd 0 comparator" \
         "" \
         "* DEC loaded by the control's input gates and wire" \
         "cdec      dec            0 5f" \
         "" \
-        ".save v(dec)" \
-        {*}[lmap option $options {string cat ".option " $option}] \
-        ".tran 1n [time $stop] 0 [time $step]"]
+        ".save v(dec) v(t)" \
+        ".option noopiter" \
+        ".tran 1n [time $stop] 0 2n"]
     set index 0
-    foreach sample $samples {
+    foreach rise $rises sample $samples {
+        lappend lines ".meas tran top$index find v(t) at=[time $rise]"
         lappend lines ".meas tran decision$index find v(dec) at=[time $sample]"
         incr index
     }
     return [join $lines \n]
 }
 
+# Seconds that ngspice spent in the analysis of a run, from its log.
+proc trim::analysis_seconds {log} {
+    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)\s*$} $log -> seconds]
+            || ![string is double -strict $seconds]} {
+        error "the log gives no analysis time"
+    }
+    return $seconds
+}
+
 # Runs a deck and returns its decisions as 0 or 1. A level of DEC between
-# 20 % and 80 % of the supply is an error, not a decision.
-#
-# The kit's MOS models can stop with 'timestep too small' on the first fast
-# edge after a long step, so a run that stops that way is repeated once with
-# a shorter longest step. Some mismatch samples at the slow corner also fail
-# the operating point itself (ngspice gives up with every node nan), and
-# reach it when ngspice starts from gmin stepping, so the repeat also sets
-# noopiter.
+# 20 % and 80 % of the supply is an error, not a decision, and so is a run
+# that stops. Adds the run's analysis time to seconds.
 proc trim::decisions {code levels idle} {
     variable count
+    variable seconds
     incr count
-    lassign [spice::run_repeated trim_$count [deck $code $levels $idle 2e-9] \
-        [deck $code $levels $idle 0.25e-9 noopiter]] name log
+    set name trim_$count
+    set log [spice::run $name [deck $code $levels $idle]]
+    set seconds [expr {$seconds + [analysis_seconds $log]}]
     set vdd [spice::parameter vdd]
     set found {}
     for {set index 0} {$index < [llength $levels]} {incr index} {
@@ -256,15 +351,19 @@ proc trim::decisions {code levels idle} {
 # Trial and search
 # ------------------------------------------------------------------------------
 
-# Decision for T at level after the cadence history. The history launches
-# must decide 1 at 0.75 V and 0 at 0.25 V.
+# Decision for T at level after the cadence history. T is sampled at level,
+# and the bottom plates move it about 0.25 V above and below for the history
+# launches, which must decide 1 and 0. The first launch comes 60 ns in: SMP
+# falls at 10 ns, and the first bottom-plate step then settles for 45 ns,
+# about 15 time constants at ss.
 proc trim::trial {code level} {
     variable history
-    set found [decisions $code [concat $history [list $level]] 100e-9]
-    foreach value $history decision [lrange $found 0 end-1] {
-        set expected [expr {$value > $level ? 1 : 0}]
-        if {$value != $level && $decision != $expected} {
-            error "code $code decided $decision at T = $value V in the history of a trial at $level V"
+    set levels [lmap offset $history {expr {$level + $offset}}]
+    set found [decisions $code [concat $levels [list $level]] 60e-9]
+    foreach offset $history value $levels decision [lrange $found 0 end-1] {
+        set expected [expr {$offset > 0 ? 1 : 0}]
+        if {$decision != $expected} {
+            error "code $code decided $decision at T near [format %.4f $value] V in the history of a trial at $level V"
         }
     }
     return [lindex $found end]

@@ -1,5 +1,5 @@
 # ==============================================================================
-# measure.test -- known answers for the code-error measurement
+# measure.test -- known answers for code error, codes and premature DONEs
 # ==============================================================================
 
 package require tcltest 2
@@ -96,6 +96,47 @@ test code-lsb-first {bits are read LSB first} -body {
 test code-all-ones {ten ones read 1023} -body {
     measure::code [lrepeat 10 1.3] 1.32
 } -result 1023
+
+# ------------------------------------------------------------------------------
+# Premature DONE pulses
+# ------------------------------------------------------------------------------
+
+proc conversion {done sample} {
+    dict create done $done code 512 sample $sample input [expr {$sample eq "" ? "" : 0.5}]
+}
+
+test premature-no-sample {a DONE without a sample counts} -body {
+    measure::premature_dones [list [conversion 30e-6 {}]] 20e-6
+} -result 1
+
+test premature-early-sample {a sample that ended before the release counts} -body {
+    measure::premature_dones [list [conversion 30e-6 19e-6]] 20e-6
+} -result 1
+
+test premature-late-sample {a sample that ended after the release does not count} -body {
+    measure::premature_dones [list [conversion 30e-6 21e-6]] 20e-6
+} -result 0
+
+test premature-episode {each premature DONE counts once, in both orders} -body {
+    set episode [list [conversion 30e-6 {}] [conversion 40e-6 19e-6] [conversion 50e-6 21e-6] [conversion 60e-6 31e-6]]
+    list [measure::premature_dones $episode 20e-6] [measure::premature_dones [lreverse $episode] 20e-6]
+} -result {2 2}
+
+test premature-empty {an episode without conversions has none} -body {
+    measure::premature_dones {} 20e-6
+} -result 0
+
+test premature-garbled-sample {a garbled sample fails} -body {
+    measure::premature_dones [list [conversion 30e-6 2l.5e-6]] 20e-6
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test premature-garbled-release {a release with a unit fails} -body {
+    measure::premature_dones [list [conversion 30e-6 21e-6]] 20us
+} -returnCodes error -result {the release holds '20us', not a finite number}
+
+test premature-no-key {a conversion without its sample fails} -body {
+    measure::premature_dones [list {done 30e-6 code 512}] 20e-6
+} -returnCodes error -match glob -result {*sample*}
 
 # ------------------------------------------------------------------------------
 # Missing or garbled input

@@ -134,4 +134,32 @@ test schedule-cadence {one launch a cycle, from F to R, decision read before the
         [lmap time $samples {format %.4g $time}] [format %.4g $stop]
 } -result {{5e-07 1.5e-06 2.5e-06} {1e-06 2e-06 3e-06} {1.4e-06 2.4e-06 3.005e-06} 3.006e-06}
 
+# ------------------------------------------------------------------------------
+# DAC codes of a trial
+# ------------------------------------------------------------------------------
+
+test dac-code-history {the history steps set bit 8 with bit 9 low, then bits 9 and 8} -body {
+    lmap offset {0.25 -0.25 0} {trim::dac_code $offset 1.0}
+} -result {256 768 512}
+
+test dac-code-small {a few millivolts move only the low bits, at the nearest code} -body {
+    lmap offset {-0.003 0.003} {trim::dac_code $offset 1.0}
+} -result {515 509}
+
+test dac-code-range {an offset beyond the array fails} -body {
+    trim::dac_code 0.6 1.0
+} -returnCodes error -match glob -result {the DAC cannot move T by 0.6000 V*}
+
+# ------------------------------------------------------------------------------
+# Analysis time
+# ------------------------------------------------------------------------------
+
+test analysis-seconds {reads the analysis time, not the elapsed time} -body {
+    trim::analysis_seconds "decision2 = 1.2\n\nTotal analysis time (seconds) = 8.76186\n\nTotal elapsed time (seconds) = 9.422 \n"
+} -result 8.76186
+
+test analysis-missing {a log without an analysis time fails} -body {
+    trim::analysis_seconds "decision2 = 1.2\nTotal elapsed time (seconds) = 9.422\n"
+} -returnCodes error -match glob -result {the log gives no analysis time}
+
 cleanupTests
