@@ -122,6 +122,9 @@ xe9    in9 smp d921_0 d921_1 d921_2 d921_3 d921_4 d921_5 d921_6 d921_7 d921_8 d9
 .save v(xlow.t) v(xhigh.t) v(xup.t) v(xdown.t)
 + i(v.xe1.vref) i(v.xe3.vref) i(v.xe5.vref) i(v.xe7.vref) i(v.xe9.vref)
 + i(v.xe1.vsw) i(v.xe3.vsw) i(v.xe5.vsw) i(v.xe7.vsw) i(v.xe9.vsw)
+* With the outer NMOS on the wrong phase the slow operating point stopped
+* on VREF from a plain Newton start; gmin stepping from the start finds it.
+.option noopiter
 .tran 1n {13*tc+10n} 0 5n
 
 * error at the end of the cycle

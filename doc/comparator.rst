@@ -131,43 +131,39 @@ switch between its ends or when DEL does not reach the next CUR step.
 ---------
 
 The figures below were measured on the schematic (sg13_lv, estimated wire
-loads). Each names the run that made it. The trim codes are written as CUR,
-INV, DEL.
+loads) in the CI run of the README (section 2), ``signoff run
+signoff/doudel.toml``, which runs the trim bench at each corner and its five
+mismatch samples at typ. The trim codes are written as CUR, INV, DEL.
 
-=============================== =================== =========================================================================
-Figure                          Value               Run
-=============================== =================== =========================================================================
-Trip-point error after trim     0.54 mV, 15, 5, 1   ``signoff sim signoff/doudel.toml trim --corner typ --samples 0``
-Trip-point error after trim     0.77 mV, 7, 1, 1    ``signoff sim signoff/doudel.toml trim --corner slow --samples 0``
-Trip-point error after trim     0.46 mV, 10, 7, 1   ``signoff sim signoff/doudel.toml trim --corner fast --samples 0``
-Untrimmed error, middle code    17.3, 83.7, 41.3 mV the three runs above (typ, slow, fast)
-Trip-point error, mismatch      0.16 to 0.93 mV     ``signoff sim signoff/doudel.toml trim --corner typ`` (5 samples)
-Untrimmed error, mismatch       8.5 to 36.4 mV      same runs
-Trip-point error, mismatch      0.23 to 0.85 mV     ``signoff sim signoff/doudel.toml trim --corner slow --samples 5``
-Untrimmed error, mismatch       57.4 to 100.8 mV    same run (slow)
-Trip-point error, mismatch      0.09 to 1.32 mV     ``signoff sim signoff/doudel.toml trim --corner fast --samples 5``
-Untrimmed error, mismatch       20.8 to 67.1 mV     same run (fast)
-Alternating decisions           0 errors of 10      ``make alternate`` (``signoff sim ... alternate`` at slow and at fast)
-Input-referred noise (.noise)   0.44 LSB            ``signoff sim signoff/doudel.toml noise --corner typ``
-=============================== =================== =========================================================================
+=============================== =================== =========================================
+Figure                          Value               Bench
+=============================== =================== =========================================
+Trip-point error after trim     0.85 mV, 15, 5, 1   trim, typ
+Trip-point error after trim     0.07 mV, 15, 2, 0   trim, slow
+Trip-point error after trim     0.85 mV, 10, 7, 1   trim, fast
+Untrimmed error, middle code    17.6, 84.1, 42.0 mV trim, typ, slow, fast
+Trip-point error, mismatch      0.15 to 0.54 mV     trim, typ, five samples
+Untrimmed error, mismatch       4.0 to 35.9 mV      trim, typ, five samples
+Input-referred noise (.noise)   0.645, 0.721 LSB    noise, typ and fast (slow stopped)
+=============================== =================== =========================================
 
-Each corner was run with mismatch by signoff itself, six
-searches at once. Two slow samples first stopped in their operating point
-(design failures, entry 9); the figures above are from the run after the
-fix. At the fast corner every sample chose INV = 7, the longest chain, so
-the INV range has no spare length left there under mismatch; CUR and DEL
-still had room (CUR 6 to 14, DEL 0 to 4). A trim search took 11 to 15
-trials. The searches printed 180 to 610 s each, as wall time with more runs
-than cores on the machine; alone, a search takes 120 to 220 s of CPU.
+A trim search took 12 to 14 trials and 206 to 272 s of CPU with every core
+busy. The mismatch samples chose CUR from 2 to 15, INV from 3 to 5 and DEL
+from 2 to 4.
 
-The noise figure is an estimate from .noise: the noise on NBDN referred to
-T, integrated from 10 Hz to 1.2 MHz with the VCCS held running. Flicker noise
-below 1 MHz gives about 60 % of its power. The starved stages' own noise is
-not included. The stretch line of the specification is 0.3 LSB, which is not
-met.
-
-The comparator's power in conversion is part of the analog supply of the
-sine bench (section 2 of the README gives it by supply).
+The noise figure is an estimate from .noise, because ngspice has no periodic
+noise analysis. The bench finds the corner's trim code, measures the delay
+slope from two launches, holds the stages of each polarity in
+mid-transition, and refers the noise of every device to T through the
+delay: the bias network (input device, both mirrors, NBUP and NBDN)
+integrated from 10 Hz to fclk, each starved stage's own devices up to
+1/(2 tau) of its own delay. The latch, the buffer chain and the flip-flop are
+left out, because T does not move their edges. At typ the starved stages
+give 0.451 LSB, the PMOS mirror into NBDN 0.369, NBUP 0.195, NBDN 0.173 and
+the input device 0.095 LSB, 0.645 LSB in all with a flicker share of 31 %.
+The stretch line of the specification is 0.3 LSB, which is not met. At slow
+the bench stopped: its lower slope launch at vtrim did not reach the latch
+before LAUNCH fell.
 
 6 Notes
 -------

@@ -14,7 +14,8 @@ through it: headroom and range at the worst corner, the control's sequences,
 the budgets and the CPU time of the longest run. Each fault below was shown by
 a failing case. The plan was corrected for each one and no limit of the
 specification was eased. A second reading of the corrected plan found three
-more cases (section 3).
+more cases (section 3), a review of the first cut nine more (section 4) and
+a reading of the revised plan three more (section 5).
 
 Status words: *met* means the covering run was made and passed, *open* means
 the run exists and is not passing yet or was not made, and *not built* means
@@ -46,7 +47,7 @@ The following table lists the faults, their fixes and the runs that cover them.
      - trim bench at the converter's cadence with T alternating 0.75 and
        0.25 V (rows trip_error, trip_error_mismatch); recorded run
        ``make alternate`` at slow and fast.
-     - Met on the schematic: trip_error 0.54, 0.77 and 0.46 mV (typ, slow, fast); trip_error_mismatch at most 0.93, 0.85 and 1.32 mV over five samples; ``make alternate`` 0 errors at slow and fast.
+     - Met on the schematic with T floating: trip_error 0.85, 0.07 and 0.85 mV (typ, slow, fast), trip_error_mismatch at most 0.54 mV over five samples at typ (CI run). ``make alternate`` gave 0 errors at slow and fast on the former trim deck and was not rerun. The fast sine and static runs each show one wrong decision (design failures, entry 18), which the trim bench's cadence does not show.
    * - R2
      - 60 to 130 fF on T shrink the span to 0.97 to 0.985 V, so a full-scale
        crest reads 1023 against a fitted 1031 to 1040.
@@ -56,7 +57,7 @@ The following table lists the faults, their fixes and the runs that cover them.
      - sine bench (rows function_typ, function); recorded run
        ``make extremes`` (inputs 0.01 and 0.99 V must read strictly inside
        0 and 1023); ``make weights`` prints the span.
-     - Open: the sine bench runs at -0.5 dBFS and meets 3 LSB at typ (0.50) and fast (0.81); no slow figure yet (listed); ``make extremes`` not run.
+     - Open: the sine bench runs at -0.5 dBFS and meets 3 LSB at typ (0.48) and slow (1.31), and misses at fast (9.98, one wrong decision, listed) (CI run); ``make extremes`` not run.
    * - R3
      - A mirror node relaxing on its diode while the source is cut makes the
        trip point depend on the idle time, 3 to 5 mV for the MSB and 8 to
@@ -83,7 +84,7 @@ The following table lists the faults, their fixes and the runs that cover them.
        Budget 250 nA, itemised.
      - powerdown bench (rows powerdown_current and the stretch row), which
        prints each supply's current.
-     - Open, listed: CLK is stopped at the pin, but powerdown_current is 759 nA at fast (641 nA leakage of the control's kit cells).
+     - Open, listed: CLK is stopped at the pin, but powerdown_current is 740.8 nA at fast (CI run), most of it leakage of the control's kit cells.
    * - R6
      - Fifteen CUR input units on T (7.5 um2 of gate) convert their
        nonlinear charge with the signal, about 2.6 LSB rms.
@@ -92,7 +93,7 @@ The following table lists the faults, their fixes and the runs that cover them.
        its mirror. Nonlinear charge on T budgeted at 0.2 LSB rms.
      - static bench (row static_code_error; row model_agreement once the model
        exists); recorded run ``make charge``.
-     - Charge residual 0.090, 0.122 and 0.044 LSB rms (typ, slow, fast) against 0.2 LSB; static bench 0.96 LSB at typ, slow and fast not finished (listed).
+     - Charge residual 0.090, 0.122 and 0.044 LSB rms (typ, slow, fast) against 0.2 LSB on the earlier core (``make charge``, not rerun, listed as charge_residual); static bench 0.73 and 0.00 LSB at typ and slow, 166.3 LSB at fast (one wrong decision, listed) (CI run).
    * - R7
      - One transmission gate sized for the slow corner leaks about 2 nA at
        the fast corner with VIN near 0, a droop of 5 LSB over the hold.
@@ -111,7 +112,7 @@ The following table lists the faults, their fixes and the runs that cover them.
      - Trim search by bisection over a monotone code order; the fewest
        conversions each bench needs; a CPU table of every run.
      - CPU table in the README, against the run times of the CI log.
-     - Open, listed as cpu_budget: 490 s of analysis a conversion at typ, about 800 core-minutes for the whole run (README, CPU time).
+     - Open, listed as cpu_budget: with the control co-simulated, 100 to 115 s of analysis a conversion and about 317 core-minutes for the whole run (README, CPU time).
    * - R9
      - Clock energy of about 27 flip-flops alone gives 1.26 uW at 1.2 MHz,
        over the 1.5 uW line for the logic with data and leakage.
@@ -119,7 +120,7 @@ The following table lists the faults, their fixes and the runs that cover them.
      - DATA and stored-bit registers clock-gated. Logic line taken from the
        kit's Liberty clock energies.
      - sine bench (row power), which prints logic, analog and VREF power.
-     - Met at typ: 2.53 uW in all (logic 1.03, analog 1.04, VREF 0.45 uW), sine bench.
+     - The CI run gave no power figure (the control's transistor run stopped at its first point, fixed since); on its waveform the control drew 1.088 uW, 2.64 uW in all with the analog 1.084 and VREF 0.464 uW (README, section 2).
 
 3 Second reading
 ================
@@ -197,7 +198,7 @@ table lists the faults found, with the runs that cover them.
      - The estimate covers every device that sets the decision at each
        corner's trim code. Budget 0.30 LSB. The core is re-sized to meet it.
      - noise bench (row noise_stretch); the model's noise line (row sndr).
-     - STATUS_S1
+     - Open, listed as noise_budget: the noise bench now covers the input device, both mirrors and bias lines and every starved stage at the corner's trim code, device by device: 0.645 LSB at typ and 0.721 LSB at fast (CI run); the core is not re-sized yet.
    * - S2
      - The gate current of the thin-oxide NMOS input droops T by 1.27 LSB
        over 8.3 us at the fast corner, with the signal.
@@ -215,7 +216,7 @@ table lists the faults found, with the runs that cover them.
        isolation gates and its reset held until the supply is up.
      - powerdown bench (rows powerdown_current and its stretch row), a
        logic_wake deck at every corner, wake bench.
-     - Not built, listed as control_power_gating and logic_wake; STATUS_S3
+     - Not built, listed as control_power_gating and logic_wake; powerdown_current 740.8 nA at fast (CI run).
    * - S4
      - VREF behind 10 Ohm with only junctions on it stops the slow runs with
        "timestep too small"; the repeat with abstol 1e-10 A is another
@@ -225,7 +226,7 @@ table lists the faults found, with the runs that cover them.
        repeated with looser tolerances.
      - sine and static benches at slow (rows function, static_code_error).
      - Fixed in the circuit: 1.95 pF of cap_cmim in dac_driver, and no run
-       is repeated. STATUS_S4
+       is repeated. The slow sine and static runs now finish (CI run), but some decks still stop on VREF (listed as vref_stop).
    * - S5
      - The trim bench holds T on the 1 kOhm source, so the input device's
        channel charge at launch (about 0.47 mV on a floating top plate) is
@@ -235,7 +236,7 @@ table lists the faults found, with the runs that cover them.
        steps it by the bottom plates and makes LAUNCH and DCLK with kit cells.
      - trim bench (rows trip_error, trip_error_mismatch); static bench.
      - Fixed: the trim deck floats T; its trip point at typ is 0.31 mV
-       lower than with T on the source. STATUS_S5
+       lower than with T on the source. trip_error 0.85, 0.07 and 0.85 mV (typ, slow, fast) and at most 0.54 mV over five samples at typ (CI run).
    * - S6
      - One conversion costs 490 s of CPU, 86 % of it in the control's 1430
        kit transistors, and the whole run needs about 800 core-minutes.
@@ -243,7 +244,7 @@ table lists the faults found, with the runs that cover them.
      - The control co-simulated through d_cosim in the converter benches;
        its power from a transistor run driven by the same run's inputs.
      - the CPU table of the README from CI's log; ``make cosim-check``.
-     - STATUS_S6
+     - Fixed: the control runs in Icarus through d_cosim in the sine, static and wake benches, and one conversion costs 100 to 115 s of analysis with every core busy (CI run). The whole run needs about 317 core-minutes (listed as cpu_budget); make cosim-check is recorded in the logic datasheet, section 9, with its open step dependence (listed as cosim_step).
    * - S7
      - Figures of the results table came from runs that signoff voided, and
        the comparator's delay tables from decks outside the repository.
@@ -272,7 +273,7 @@ table lists the faults found, with the runs that cover them.
      - Minor
      - Wire-load estimates on those nets; the flow's DEC constraint.
      - sine bench at fast (row function); flow (row flow_hold_slack).
-     - Wire loads added in ``spice/doudel.spice``; STATUS_S9 The flow is not
+     - Wire loads added in ``spice/doudel.spice``; The fast sine and static runs miss with one wrong decision each (listed under function and static_code_error). The flow is not
        built (flow_dec_hold).
 
 5 Review of the revised plan
@@ -300,7 +301,7 @@ table lists the faults found.
        budget lines may trade while their sum stays at most 0.49 LSB.
      - noise bench (row noise_stretch), the charge and hold runs, trim bench
        at fast, model (row sndr).
-     - STATUS_Q1
+     - Open, listed as noise_budget: the bench prints the noise device by device (starved stages 0.45, PMOS mirror 0.37 LSB at typ); the flicker share is 31 % at typ in this estimate. The input device is not re-sized.
    * - Q2
      - If isolation follows PD while the reset waits for the switched supply,
        flip-flops not yet reset drive the pins while VDDL ramps, and DONE can
@@ -319,4 +320,4 @@ table lists the faults found.
        first; no 2 ns step where a run converges without it; faults on the
        shortest bench; the CPU table from CI's log.
      - the README's CPU table.
-     - STATUS_Q3
+     - Measured: one trim search 206 to 272 s and one co-simulated conversion 100 to 115 s with every core busy; 317 core-minutes in all and 42 minutes of wall time for the spec group (CI run); the control's power run has no 2 ns step. Listed as cpu_budget.

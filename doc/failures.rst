@@ -217,12 +217,31 @@ when one step spans both. The converter benches now run at a 1 ns longest
 step, and d_cosim's output delay equals that step, so no output change is
 later than one step after its Icarus event.
 
-17 Timestep too small at the output bridges
-===========================================
+17 Timestep too small behind d_cosim
+====================================
 
-At a 1 ns longest step the typical sine deck stopped at 4.89 us with
-"timestep too small" on VREF, also when cut at 8 us (one run outside the
-benches). The dac_bridge outputs switched in 50 ps, far faster than any step
-around them. With 200 ps edges, about those of a kit gate, the same deck ran
-through 8 us, and so did it with 1 TOhm shunts on every node (two runs
-outside the benches). The bridges now switch in 200 ps.
+Co-simulated converter runs stopped with "timestep too small" at steps of
+1.25e-21 or 2.5e-21 s, a millionth of a picosecond times the longest step:
+the typical sine at 57.5 us on DEL3 and at 28.3 us on VREF with a 2 ns step,
+at 4.89 us on VREF with a 1 ns step, and the slow sine at 4.87 us with the
+cause unrecorded. d_cosim shows an output change its delay after the Icarus
+event, counted from the end of the step that carried the event, so with a
+delay equal to the longest step (its default of 1 ns, or the step itself) an
+output could fall due a rounding error after the present time, and the
+dac_bridge behind it asked for a step of that size. With the delay at twice
+the longest step, the typical, slow and fast sine decks ran through (three
+signoff sim runs). The dac_bridges also switch in 200 ps instead of 50 ps,
+about the edge of a kit gate; the typical deck cut at 8 us ran through with
+that change alone.
+
+18 One wrong decision in the fast sine run
+==========================================
+
+The co-simulated sine run at the fast corner (code 10, 7, 1) read 943 for a
+sample at 0.929 V whose neighbours fit 953 to 956, a code error of 9.98 LSB
+against 3 LSB (``signoff sim`` of the sine bench at fast). The code is that of
+bit 4 decided 0 and every later bit 1, so one decision or one stored bit was
+wrong with T about 12 mV above the trip point. The earlier run with the
+control as kit transistors, a 2 ns step and the trim code found with T held
+by its source read 0.81 LSB at fast. The cause is not found yet; the row
+stands in ``signoff/pending``.

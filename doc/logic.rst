@@ -12,8 +12,8 @@ sar_logic is the control of the doudel converter. It counts the twelve cycles
 of a conversion, samples the input, launches the comparator for each of the
 ten bits, drives the DAC code, keeps the decisions and presents the result on
 DATA with a one-cycle DONE. It is written in SystemVerilog (``rtl/sar_logic.sv``),
-synthesized by Yosys onto sg13g2_stdcell and simulated in the converter as the
-kit's transistor netlists of its 102 cells (budget 150).
+synthesized by Yosys onto sg13g2_stdcell (102 cells, budget 150) and
+co-simulated in the converter benches as its cell netlist (section 9).
 
 Every register uses the rising edge. The clock is stopped at the pin in
 power-down, and only the counter, DONE and the release synchroniser are
@@ -156,60 +156,59 @@ not been applied or checked.
 8 Power
 -------
 
-The estimate below is computed from the typical Liberty of the kit
-(sg13g2_stdcell_typ_1p20V_25C), not from a transistor simulation. The
-activity is that of one steady conversion (input code 682) of the synthesized
-netlist in Icarus, written by the testbench's ``+vcd`` option. Every pin
-transition adds the Liberty internal energy at 0.1 ns input transition, and
-every rising output adds C V^2 with its fanout pin capacitance, 1 fF of wire
-and 5 fF on each output port. Leakage is the cell leakage of the Liberty.
-CLK, DEC and PD are driven from outside the block and are not counted. The
-script that adds up the energies is kept outside the repository.
+The control's power is measured by the sine bench at the typical corner. The
+block's transistor netlist (the kit's cell netlists, 102 cells) is run once
+more on the CLK, PD and DEC edges of the co-simulated converter run, with
+each output loaded by its wire estimate and the input of the block it
+drives, over the same nine conversions. In the CI run of the README (section
+2) that run stopped at its first time point; repeated outside signoff on the
+same waveform after the fix, it drew 1.088 uW in 1140 s of analysis. The
+budget of the logic is 1.5 uW.
 
-The groups are listed in the table below, at 1.2 MHz (10 us a conversion).
+9 Co-simulation
+---------------
 
-================================== ===== ============== ========= ============
-Group                              Cells Energy a conv. Leakage   Power
-================================== ===== ============== ========= ============
-Ungated flip-flops                 7     2.77 pJ        3.6 nW    281 nW
-ICGs                               12    3.66 pJ        4.7 nW    371 nW
-Gated flip-flops                   19    0.78 pJ        9.7 nW    87 nW
-Pin gate and pin clock net         1     1.29 pJ        0.1 nW    130 nW
-Other combinational cells          63    1.55 pJ        6.8 nW    161 nW
-Total                              102   10.05 pJ       24.8 nW   1.03 uW
-================================== ===== ============== ========= ============
+In the converter benches (sine, static, wake) the block runs as its
+synthesized cell netlist in Icarus, inside ngspice through d_cosim, because
+as kit transistors it made 86 % of every Newton iteration. ``make`` builds
+one image a process corner (``build/cosim/sar_logic_tt.vvp``, ``_ss``,
+``_ff``) from the Yosys netlist, the wrapper ``cosim/sar_cosim.v`` and a copy
+of the kit's Verilog cell models in which ``synth/cell_models.tcl`` sets every
+specify path to the cell's delay from the kit's Liberty (cell_rise and
+cell_fall at 0.1 ns input transition and 5 fF load, the largest over the arcs
+of a pin pair). The Liberty files are typ_1p20V_25C for tt, slow_1p08V_125C
+for ss and fast_1p32V_m40C for ff; the kit has none at 0 C or 70 C. Icarus
+compiles the images with -gspecify. It drops edge-sensitive ifnone paths, so
+the script makes them unconditional with the same delay.
 
-The budget of the logic is 1.5 uW. The seven flip-flops clocked in every
-cycle (two synchroniser, four counter, DONE) cost about 33 fJ a cycle each.
-The clock-pin energy of all flip-flops and ICGs is 4.91 pJ a conversion
-(491 nW), about half of the total.
+The subcircuit ``cosim/sar_logic.spice`` has the block's pins. CLK, PD and
+DEC enter through sg13g2_buf_1 cells at transistor level and adc_bridges at
+half the supply. Every output leaves through a dac_bridge at the corner's
+supply, with 200 ps edges, into an sg13g2_inv_1 at transistor level, so no
+bridge drives or loads an analog block. The wrapper turns every output into
+a known level that is 0 in reset, because d_cosim starts its outputs at 0
+and lost the changes that the models made while they settled from unknown
+(design failures, entry 13). d_cosim shows an output 2 ns after its Icarus
+event, twice the deck's 1 ns longest step, so all outputs lag CLK by that
+much and keep their timing relative to each other (design failures, entries
+16 and 17).
 
-9 Transistor check
-------------------
+``make cosim-check`` converts 0.314 and 0.707 V with the co-simulated block
+at the benches' step and at half of it, and with the transistor netlist at
+the benches' step, each after the trim search of its corner. Its results are
+given in the table below (``signoff sim recorded/runs.toml cosim_check``).
 
-The SPICE netlist was run once in ngspice (``set num_threads=1``, tt,
-1.20 V, 25 C, gear, reltol 1e-4, kit cell netlists, schematic). CLK and PD
-come through kit buffers from 1 ns source edges, and DEC comes from a
-source through 1 kOhm and 5 fF with alternating decisions (bit 9 = 1). Every
-output drives one kit inverter. The deck is kept outside the repository.
+=========== ============ ============ ============ =====================================
+Corner      Co-simulated Half step    Transistors  Largest edge shift (LAUNCH, DCLK, DAC)
+=========== ============ ============ ============ =====================================
+typ, 2 ns   319, 726     320, 727     320, 727     not compared: the codes differ
+typ, 1 ns   319, 727     320, 727     320, 727     3.4 ns (half step against transistors)
+slow, 1 ns  319, 725     319, 725     run stopped  no transistor run to compare
+=========== ============ ============ ============ =====================================
 
-The results are given in the table below, with times in clock periods T
-from the start of the run.
-
-=================================================== ===========================
-Quantity                                            Value
-=================================================== ===========================
-PD released                                         1.10 T
-First gclk edge (SMP falls, end of cycle 0)         3.50 T
-LAUNCH pulses, rising at F and falling at R         10, from 4.00 T to 13.50 T
-DCLK pulses                                         10, rising 4.50 T to 13.50 T
-DONE high and SMP rises (R0)                        14.50 T to 15.50 T
-DATA after R0                                       682 (10_1010_1010)
-DAC code in each cycle                              as in section 3
-ngspice CPU time, 15.8 T (release and conversion)   209 s
-=================================================== ===========================
-
-About 160 s of the CPU time falls on the twelve cycles of the conversion.
+typ, 2 ns   319, 726     320, 727     320, 727     not compared: the codes differ
+typ, 1 ns   319, 727     320, 727     320, 727     3.4 ns (half step against transistors)
+slow, 1 ns  319, 725     319, 725     run stopped  no transistor run to compareTEXT
 
 10 Build and test
 -----------------
@@ -280,10 +279,10 @@ stops at synthesis, which asserts the pin gate.
 
 DAC bits that keep their value across an edge can glitch right after it,
 because DEC, the counter and the stored bits change within the same few
-hundred picoseconds. The transistor run of section 9 showed pulses shorter
-than 2 ns on DAC1, DAC4, DAC5, DAC6 and DAC7 with alternating decisions. They
-end long before the next launch, so the DAC settles, but each costs some
-charge from the DAC drivers.
+hundred picoseconds. The co-simulation check of section 9 shows such pulses
+on DAC1, DAC4, DAC5 and DAC6, more of them with the Liberty delays than with
+the transistor netlist. They end long before the next launch, so the DAC
+settles, but each costs some charge from the DAC drivers.
 
 The known-answer test checks outputs only at the clock level. It cannot see
 the hold race of section 7 or the DAC glitches, which need the transistor

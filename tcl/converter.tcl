@@ -271,13 +271,19 @@ proc converter::replay {times values vdd edge} {
         [spice::crossings $times $values $level fall]]]
 
     # A run starts with every node at 0 V (uic), so a pin that rests high
-    # crosses in its first picoseconds. Such a crossing sets the start level.
+    # crosses in its first picoseconds. Such a crossing sets the start level,
+    # which the replay reaches in one edge from 0 V, as its own nodes start
+    # there too.
     while {[llength $edges] && [lindex $edges 0] < $edge} {
         set high [expr {!$high}]
         set edges [lrange $edges 1 end]
     }
-    set points [list 0 [expr {$high ? "{vdd}" : 0}]]
+    set points [list 0 0]
     set last 0.0
+    if {$high} {
+        set last $edge
+        lappend points [format %.9g $edge] "{vdd}"
+    }
     foreach time $edges {
         set start [expr {$time - 0.5 * $edge}]
         if {$start <= $last} {

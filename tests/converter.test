@@ -127,13 +127,13 @@ test replay-low {a pulse from low, its edges centred on the crossings} -body {
     join [converter::replay $replay_times {0 0.3 1.2 1.2 0.9 0} 1.2 1e-9] { }
 } -result {0 0 1.28333333e-08 0 1.38333333e-08 {vdd} 4.28333333e-08 {vdd} 4.38333333e-08 0}
 
-test replay-high {a gap from high} -body {
+test replay-high {a gap from high, reached from 0 V in one edge} -body {
     join [converter::replay $replay_times {1.2 0.9 0 0 0.3 1.2} 1.2 1e-9] { }
-} -result {0 {vdd} 1.28333333e-08 {vdd} 1.38333333e-08 0 4.28333333e-08 0 4.38333333e-08 {vdd}}
+} -result {0 0 1e-09 {vdd} 1.28333333e-08 {vdd} 1.38333333e-08 0 4.28333333e-08 0 4.38333333e-08 {vdd}}
 
-test replay-constant {a signal that never crosses holds its level} -body {
+test replay-constant {a signal that never crosses holds its level after one edge} -body {
     join [converter::replay $replay_times [lrepeat 6 1.2] 1.2 1e-9] { }
-} -result {0 {vdd}}
+} -result {0 0 1e-09 {vdd}}
 
 test replay-close {edges closer than the replayed edge fail} -body {
     converter::replay {0 10e-9 10.4e-9 10.8e-9 20e-9} {0 0 1.2 0 0} 1.2 1e-9
@@ -141,7 +141,7 @@ test replay-close {edges closer than the replayed edge fail} -body {
 
 test replay-start {a crossing within one edge of the start sets the start level} -body {
     join [converter::replay {0 0.6e-9 10e-9} {0 1.2 1.2} 1.2 1e-9] { }
-} -result {0 {vdd}}
+} -result {0 0 1e-09 {vdd}}
 
 test replay-garbled {a garbled supply fails} -body {
     converter::replay $replay_times {0 0.3 1.2 1.2 0.9 0} 1.2V 1e-9

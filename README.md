@@ -42,54 +42,67 @@ The blocks and their connections are shown below.
 | comparator_core | `spice/comparator_core.spice` | input transistor on T, CUR-weighted mirror, alternately starved chain of INV-coded length, latch |
 | buffer_chain | `spice/buffer_chain.spice` | DEL-coded fine delay |
 | decision_ff | `spice/decision_ff.spice` | decision flip-flop |
-| sar_logic | `rtl/sar_logic.sv` | control, synthesized onto sg13g2_stdcell |
+| sar_logic | `rtl/sar_logic.sv`, `cosim/` | control, synthesized onto sg13g2_stdcell; in the converter benches its cell netlist runs in Icarus through d_cosim |
 
 The datasheets of the blocks are in `doc/` (`dac.rst`, `comparator.rst`,
 `logic.rst`).
 
 ## 2 Results
 
-All figures are from simulation of the schematics (sg13_lv devices, estimated
-wire loads, the control as the kit's transistor cells); none is from an
-extracted layout or from the model, neither of which exists yet. Each names
-the `signoff sim signoff/doudel.toml BENCH --corner X` run that made it.
-Rows not met or without a figure stand in `signoff/pending` with the reason.
+The figures below are from `signoff run signoff/doudel.toml`, run whole by
+`.ci/run` in a clean clone (2026-12-24, 18:00 to 18:50 UTC), on the schematics: sg13_lv devices
+with junction areas, estimated wire loads, the control as its synthesized
+cell netlist co-simulated in Icarus with the kit's Liberty delays, and its
+boundary cells at transistor level. None is from an extracted layout or from
+the model, neither of which exists yet. A bench at one corner is repeated by
+`signoff sim signoff/doudel.toml BENCH --corner X`. Rows not met or without a
+figure stand in `signoff/pending` with the reason.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| function_typ, function: code error of a 10 kHz sine at -0.5 dBFS | 3 LSB | 0.50 LSB | no figure (run stops) | 0.81 LSB | sine |
-| static_code_error: 8 DC inputs | 3 LSB | 0.96 LSB | no figure (run stops) | not finished | static |
-| first_conversion: first code after PD against steady state | 2 LSB | 0 LSB | 1 LSB | 0 LSB | wake |
-| first_done_complete (project row): premature DONE pulses | 0 | 0 | 0 | 0 | wake |
-| power at 100 kS/s (logic 1.03, analog 1.04, VREF 0.45 uW at typ) | 5 uW at typ | 2.53 uW | | (4.74 uW) | sine |
-| powerdown_current, clock running | 500 nA at fast | (30.1 nA) | | 759 nA, not met | powerdown |
-| trip_error after trim | 1.5 mV | 0.54 mV | 0.77 mV | 0.46 mV | trim |
-| trip_error_mismatch, worst of 5 samples | 1.5 mV | 0.93 mV | 0.85 mV | 1.32 mV | trim --samples 5 |
-| untrimmed trip error, middle code (reported) | | 17.3 mV | 83.7 mV | 41.3 mV | trim |
-| noise_stretch, .noise estimate (stretch) | 0.3 LSB | 0.44 LSB | 0.42 LSB | 0.49 LSB | noise |
+| function_typ, function: code error of a 10 kHz sine at -0.5 dBFS | 3 LSB | 0.48 LSB | 1.31 LSB | 9.98 LSB, not met | sine |
+| static_code_error: 8 DC inputs | 3 LSB | 0.73 LSB | 0.00 LSB | 166.3 LSB, not met | static |
+| first_conversion: first code after PD against steady state | 2 LSB | 0 LSB | run stopped | 5 LSB, not met | wake |
+| first_done_complete (project row): premature DONE pulses | 0 | 0 | run stopped | 0 | wake |
+| power at 100 kS/s | 5 uW at typ | see below | | | sine |
+| powerdown_current, clock running | 500 nA at fast | | | 740.8 nA, not met | powerdown |
+| trip_error after trim | 1.5 mV | 0.85 mV | 0.07 mV | 0.85 mV | trim |
+| trip_error_mismatch, worst of 5 samples at typ | 1.5 mV | 0.54 mV | | | trim |
+| untrimmed trip error, middle code (reported) | | 17.6 mV | 84.1 mV | 42.0 mV | trim |
+| noise_stretch, .noise estimate (stretch) | 0.3 LSB | 0.645 LSB | bench stopped | 0.721 LSB | noise |
 | sampling_settling (project row) | 0.125 LSB | 0.0007 LSB | 0.0006 LSB | 0.004 LSB | settle |
 | sndr, dnl, missing_codes, model_agreement | | not built | | | model |
 | logic_bench, logic_reset, flow rows | | not built | | | rtl, flow |
 
-The typical and fast sine and static figures are from runs whose bench
-printed every figure and then stopped on a fault of its own last lines (a
-loop variable that overwrote the trim code), fixed afterwards; the trim
-figures at each corner are from `signoff sim ... trim --corner X`, which runs
-the nominal search and the five mismatch samples. Figures in brackets are at corners where the specification sets no
-limit. The slow sine and static runs stop with "timestep too small" on the
-VREF node (design failures, entry 10); the slow wake run stopped once on PD
-and went through when repeated with abstol 1e-10.
+The trim codes (CUR, INV, DEL) were 15, 5, 1 at typ, 15, 2, 0 at slow and
+10, 7, 1 at fast; over the five samples at typ CUR ran from 2 to 15, INV
+from 3 to 5 and DEL from 2 to 4.
+The power row has no figure from this run: the sine bench's transistor run
+of the control stopped at its first time point, because its replayed CLK
+jumped to the supply at time 0. With that fixed, the same run's waveform
+replayed outside signoff gave 1.088 uW for the control, so with the
+analog supply (1.084 uW) and VREF (0.464 uW) of the CI run the converter
+draws 2.64 uW at typ. At fast one sine sample and one static input read a
+decision wrong with T far above the trip point, and the wake bench reads
+5 LSB at 0.97 V (design failures, entry 18). The slow wake run stopped with
+"timestep too small". These rows stand in `signoff/pending`. The planted
+fault (outer_nmos_phase) was caught at typ and fast; at slow the faulted
+deck's operating point failed, so signoff did not count it as caught, and
+the settle bench now starts from gmin stepping (it then reads 395 LSB with
+the fault and 0.0006 LSB without, at slow).
 
 ## 3 Use
 
-The project needs ngspice, Yosys (with read_slang built in), Icarus Verilog,
-tclsh with tcltest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the `signoff`
-command, which judges every figure against the specification.
+The project needs ngspice with its XSPICE code models and d_cosim, Yosys
+(with read_slang built in), Icarus Verilog with its ngspice library
+(ivlng), tclsh with tcltest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the
+`signoff` command, which judges every figure against the specification.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic and the DAC netlist, then runs the main job: one sine run of the transistor converter at the typical corner, with its codes, code error and power |
+| `make` | builds the logic, its co-simulation images and the DAC netlist, then runs the main job: one sine run of the converter at the typical corner, with its codes, code error and power |
 | `make test` | what CI runs: builds everything from source, runs the tcltest and Icarus tests, then `signoff run signoff/doudel.toml` whole |
+| `make cosim-check` | the co-simulated control against its transistor netlist, at typ and slow (recorded, outside CI) |
 | `make hold settle weights charge alternate extremes` | recorded block runs outside CI |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
@@ -98,24 +111,29 @@ off. SIGNOFF OPEN means that everything that failed stands in
 
 ## 4 CPU time
 
-Design review R8 asks for the whole sign-off run within 200 core-minutes.
-The measured cost is far above it. One conversion of the transistor
-converter at the typical corner took 490 s of ngspice analysis (the typical
-sine run, 10 conversions, printed `analysis_s_per_conversion = 489.8`; the
-fast one 493.7). A trim search takes 120 to 220 s of CPU.
+The control's 1430 kit transistors made 86 % of every Newton iteration of the
+first converter decks, so in the sine, static and wake benches the control
+runs as its cell netlist in Icarus through d_cosim (logic datasheet, section
+9). The table below is taken from the CI run of section 2, with every bench
+sharing the machine's 8 cores; each figure is ngspice's analysis time, summed
+over the runs of the bench.
 
-| Bench | Runs a corner | Corners | Samples | CPU a run (measured or estimated) | Core-minutes |
-|---|---|---|---|---|---|
-| sine | trim search + 10 conversions | 3 | - | about 85 min (typ, from 490 s a conversion) | about 255 |
-| static | trim search + 8 conversions | 3 | - | about 70 min (estimated from the sine) | about 210 |
-| wake | trim search + 6 conversions and three 20 us power-downs | 3 | - | 76 min at typ, 79 min at fast (ngspice analysis 4551 and 4759 s) | about 240 |
-| trim | trim search and trip bisection | 3 | 1 + 5 | 3 to 5 min | about 75 |
-| powerdown, noise, settle | one deck each | 3 | - | under 2 min | about 10 |
-| fault outer_nmos_phase | settle rerun | 3 | - | under 2 min | about 5 |
-| Total | | | | | about 800 |
+| Bench | Runs at each corner | Corners | Samples | CPU at typ | CPU at slow | CPU at fast | Core-minutes |
+|---|---|---|---|---|---|---|---|
+| sine | trim search, 10 conversions; at typ also the control's transistor run | 3 | - | 1499 s (the control's run stopped; 1140 s when repeated outside signoff) | 1386 s | 1494 s | 92 |
+| static | trim search, 8 conversions | 3 | - | 1281 s | 1152 s | 1293 s | 62 |
+| wake | trim search, 6 conversions after three 20 us power-downs | 3 | - | 1360 s | 493 s (stopped) | 1311 s | 53 |
+| trim | trim search and two trip bisections | 3 | 1 + 5 at typ | 617 s, samples 637 to 641 s | 567 s | 576 s | 83 |
+| noise | trim search, two slope launches, .noise decks | 3 | - | 355 s | 269 s (stopped) | 354 s | 16 |
+| powerdown, settle | one deck each | 3 | - | 116 s | 116 s | 152 s | 6 |
+| fault outer_nmos_phase | settle, each corner | 3 | - | | | | 4 |
+| Total | | | | | | | about 317 |
 
-The figures a run are CPU times of runs made while other runs shared the
-machine; the slow corner is slower (its runs stopped before their end, see
-`signoff/pending`, key cpu_budget). With 8 cores the whole run takes at
-least about 95 minutes of wall time, and longer because one sine run alone
-takes 85 minutes or more.
+One trim search took 206 to 272 s (the benches' `search_cpu_s`), and one
+co-simulated conversion 100 to 115 s of analysis (`analysis_s_per_conversion`
+of the sine bench), against the 4 minutes and 75 s aimed at; both were
+measured with all 8 cores busy. The whole spec group of `signoff run` took
+2522 s of wall time and the fault 116 s; with the control's power run, which
+stopped in this run, the typical sine bench grows by about 19 minutes and
+the whole run stays under 60 minutes. The 240 core-minutes aimed at are not
+met (`signoff/pending`, key cpu_budget).
