@@ -230,7 +230,8 @@ delay equal to the longest step (its default of 1 ns, or the step itself) an
 output could fall due a rounding error after the present time, and the
 dac_bridge behind it asked for a step of that size. With the delay at twice
 the longest step, the typical, slow and fast sine decks ran through (three
-signoff sim runs). The dac_bridges also switch in 200 ps instead of 50 ps,
+signoff sim runs), but in the CI run the slow wake deck still stopped at
+27.5 us with the same step size, naming INV2. That stop is open. The dac_bridges also switch in 200 ps instead of 50 ps,
 about the edge of a kit gate; the typical deck cut at 8 us ran through with
 that change alone.
 

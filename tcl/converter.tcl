@@ -69,7 +69,8 @@ proc converter::levels {name value width} {
 # d_cosim shows an output change its delay after the Icarus event, counted
 # from the end of the step that carried the event. A delay no longer than
 # the step left breakpoints 1e-21 s ahead, and runs stopped with 'timestep
-# too small'. The delay is therefore twice the longest step. All outputs
+# too small'. The delay is therefore twice the longest step; the slow wake
+# deck still stops that way, for a cause not found. All outputs
 # share it, so their timing relative to each other is kept and they lag CLK
 # by it.
 proc converter::deck {code input power_down stop waveforms step {options {}}} {
