@@ -41,7 +41,7 @@ foreach {name control step} $runs {
     set codes($name) [lmap result [converter::sampled [converter::conversions $waves($name) $corner]] {
         dict get $result code
     }]
-    puts "$name: codes $codes($name), [converter::analysis_seconds $log] s of analysis"
+    puts "$name: codes $codes($name), [spice::analysis_seconds $log] s of analysis"
 }
 
 # ------------------------------------------------------------------------------

@@ -59,7 +59,7 @@ if {[spice::setting CORNER] eq "typ"} {
     puts "power_uw = [format %.4f [expr {[dict get $power analog] + [dict get $power vref] + $logic}]]"
     puts "logic_analysis_s = [format %.1f $seconds]"
 }
-puts "analysis_s_per_conversion = [format %.1f [expr {[converter::analysis_seconds $log] * $period / ($stop - $release) * 12}]]"
+puts "analysis_s_per_conversion = [format %.1f [expr {[spice::analysis_seconds $log] * $period / ($stop - $release) * 12}]]"
 puts "cur = [dict get $code cur]"
 puts "inv = [dict get $code inv]"
 puts "del = [dict get $code del]"

@@ -170,14 +170,6 @@ proc converter::run {name code input power_down stop {step 1e-9}} {
     return [list $log [spice::waveforms $waveforms]]
 }
 
-# Seconds that ngspice spent in the analysis of a run, from its log.
-proc converter::analysis_seconds {log} {
-    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)$} $log -> seconds]
-            || ![string is double -strict $seconds]} {
-        error "the log gives no analysis time"
-    }
-    return $seconds
-}
 
 # One dictionary per DONE that rose: done (time DONE rose), code (DATA half a
 # cycle later), and sample (time SMP fell eleven cycles earlier) with input
@@ -359,7 +351,7 @@ proc converter::logic_power {name waves corner from to} {
         ".endc"] \n]]
     set supply [spice::waveforms $waveforms]
     set power [average_power [dict get $supply time] [dict get $supply i(vddd)] $vdd $from $to]
-    return [list $power [analysis_seconds $log]]
+    return [list $power [spice::analysis_seconds $log]]
 }
 
 # ------------------------------------------------------------------------------

@@ -119,7 +119,7 @@ proc noise::delays {log stages} {
 proc noise::launch {code level name} {
     variable seconds
     set log [spice::run $name [slope_deck $code $level]]
-    set seconds [expr {$seconds + [trim::analysis_seconds $log]}]
+    set seconds [expr {$seconds + [spice::analysis_seconds $log]}]
     set decision [spice::value $log decision[llength $trim::history]]
     if {$decision < 0.8 * [spice::parameter vdd]} {
         error "code $code decided 0 at T = $level V in $name, so the chain did not reach S in time"
@@ -231,7 +231,7 @@ proc noise::run {code state delays fstop name} {
     variable seconds
     variable least_current
     set log [spice::run $name [deck $code $state $delays $fstop]]
-    set seconds [expr {$seconds + [trim::analysis_seconds $log]}]
+    set seconds [expr {$seconds + [spice::analysis_seconds $log]}]
 
     foreach stage [path [dict get $code inv]] {
         if {[polarity $stage] ne $state} continue

@@ -70,6 +70,15 @@ proc spice::run {name body} {
     return $text
 }
 
+# Seconds that ngspice spent in the analysis of a run, from its log.
+proc spice::analysis_seconds {log} {
+    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)\s*$} $log -> seconds]
+            || ![string is double -strict $seconds]} {
+        error "the log gives no analysis time"
+    }
+    return $seconds
+}
+
 # Lines of a log that make its results worthless.
 proc spice::errors {text} {
     set found {}

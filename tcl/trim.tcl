@@ -313,15 +313,6 @@ proc trim::deck {code levels idle} {
     return [join $lines \n]
 }
 
-# Seconds that ngspice spent in the analysis of a run, from its log.
-proc trim::analysis_seconds {log} {
-    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)\s*$} $log -> seconds]
-            || ![string is double -strict $seconds]} {
-        error "the log gives no analysis time"
-    }
-    return $seconds
-}
-
 # Runs a deck and returns its decisions as 0 or 1. A level of DEC between
 # 20 % and 80 % of the supply is an error, not a decision, and so is a run
 # that stops. Adds the run's analysis time to seconds.
@@ -331,7 +322,7 @@ proc trim::decisions {code levels idle} {
     incr count
     set name trim_$count
     set log [spice::run $name [deck $code $levels $idle]]
-    set seconds [expr {$seconds + [analysis_seconds $log]}]
+    set seconds [expr {$seconds + [spice::analysis_seconds $log]}]
     set vdd [spice::parameter vdd]
     set found {}
     for {set index 0} {$index < [llength $levels]} {incr index} {

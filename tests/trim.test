@@ -155,11 +155,11 @@ test dac-code-range {an offset beyond the array fails} -body {
 # ------------------------------------------------------------------------------
 
 test analysis-seconds {reads the analysis time, not the elapsed time} -body {
-    trim::analysis_seconds "decision2 = 1.2\n\nTotal analysis time (seconds) = 8.76186\n\nTotal elapsed time (seconds) = 9.422 \n"
+    spice::analysis_seconds "decision2 = 1.2\n\nTotal analysis time (seconds) = 8.76186\n\nTotal elapsed time (seconds) = 9.422 \n"
 } -result 8.76186
 
 test analysis-missing {a log without an analysis time fails} -body {
-    trim::analysis_seconds "decision2 = 1.2\nTotal elapsed time (seconds) = 9.422\n"
+    spice::analysis_seconds "decision2 = 1.2\nTotal elapsed time (seconds) = 9.422\n"
 } -returnCodes error -match glob -result {the log gives no analysis time}
 
 cleanupTests
