@@ -124,6 +124,27 @@ proc trim::bisect {count trial} {
     return $low
 }
 
+# T at which a code switches from 0 to 1, by bisection between low and high
+# down to resolution volts. trial takes a level and answers 0 or 1, and each
+# end must decide as expected.
+proc trim::trip {low high resolution trial} {
+    if {[{*}$trial $low] != 0 || [{*}$trial $high] != 1} {
+        error "the decision does not switch from 0 to 1 between $low and $high V"
+    }
+    while {$high - $low > $resolution} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set value [{*}$trial $middle]
+        if {$value eq "1"} {
+            set high $middle
+        } elseif {$value eq "0"} {
+            set low $middle
+        } else {
+            error "trial at $middle V answered '$value', not 0 or 1"
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
 # ------------------------------------------------------------------------------
 # Trial deck
 # ------------------------------------------------------------------------------

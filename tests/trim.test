@@ -125,6 +125,36 @@ test bisect-short {fails on fewer than two codes} -body {
 } -returnCodes error -match glob -result {a bisection needs at least two codes*}
 
 # ------------------------------------------------------------------------------
+# Trip point
+# ------------------------------------------------------------------------------
+
+# Fake comparator: decides 1 at and above its trip point.
+proc comparator_at {trip level} {
+    expr {$level >= $trip ? 1 : 0}
+}
+
+test trip-found {converges on the trip point within the resolution} -body {
+    lmap trip {0.4951 0.5 0.50731} {
+        set found [trim::trip 0.49 0.51 0.0001 [list comparator_at $trip]]
+        expr {abs($found - $trip) <= 0.0001}
+    }
+} -result {1 1 1}
+
+test trip-ends {fails when an end does not decide as expected} -body {
+    trim::trip 0.49 0.51 0.0001 [list comparator_at 0.52]
+} -returnCodes error -match glob -result {the decision does not switch from 0 to 1*}
+
+test trip-inverted {an inverted comparator fails at its ends} -body {
+    trim::trip 0.49 0.51 0.0001 [list apply {{level} {expr {$level >= 0.5 ? 0 : 1}}}]
+} -returnCodes error -match glob -result {the decision does not switch*}
+
+test trip-garbled {fails on an answer that is not 0 or 1} -body {
+    trim::trip 0.49 0.51 0.0001 [list apply {{level} {
+        expr {$level <= 0.49 ? 0 : ($level >= 0.51 ? 1 : "x")}
+    }}]
+} -returnCodes error -match glob -result {trial at 0.5 V answered 'x', not 0 or 1}
+
+# ------------------------------------------------------------------------------
 # Schedule
 # ------------------------------------------------------------------------------
 
