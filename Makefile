@@ -11,7 +11,7 @@ KIT     := $(PDK_ROOT)/ihp-sg13g2
 
 .SECONDARY:
 .PHONY: all build logic cosim test test-tcl test-rtl signoff clean \
-        hold settle weights charge alternate extremes cosim-check
+        hold settle weights charge alternate extremes cosim-check crossings
 
 # ------------------------------------------------------------------------------
 # Main job: one typical-corner sine run of the transistor converter
@@ -101,6 +101,19 @@ cosim-check: build
 
 extremes: build
 	for corner in typ slow fast; do signoff sim $(CONFIG) static --corner $$corner --at extremes=1; done
+
+# Each block's shortest bench at the crossed corners of recorded/crossings.toml;
+# the benches run in parallel under make -j, the corners of one bench in turn.
+CROSSINGS        := slow_hot fast_low slow_bcs fast_wcs
+CROSSING_BENCHES := settle weights hold trim powerdown
+
+crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
+
+crossings-%: build
+	@mkdir -p build/crossings
+	status=0; for corner in $(CROSSINGS); do \
+	    signoff sim recorded/crossings.toml $* --corner $$corner || status=1; \
+	done > build/crossings/$*.log 2>&1; cat build/crossings/$*.log; exit $$status
 
 clean:
 	rm -rf build

@@ -206,9 +206,6 @@ typ, 1 ns   319, 727     320, 727     320, 727     3.4 ns (half step against tra
 slow, 1 ns  319, 725     319, 725     run stopped  no transistor run to compare
 =========== ============ ============ ============ =====================================
 
-typ, 2 ns   319, 726     320, 727     320, 727     not compared: the codes differ
-typ, 1 ns   319, 727     320, 727     320, 727     3.4 ns (half step against transistors)
-slow, 1 ns  319, 725     319, 725     run stopped  no transistor run to compareTEXT
 
 10 Build and test
 -----------------
