@@ -10,7 +10,7 @@ RTL     := $(wildcard rtl/*.sv)
 KIT     := $(PDK_ROOT)/ihp-sg13g2
 
 .SECONDARY:
-.PHONY: all build logic cosim test test-tcl test-rtl signoff clean \
+.PHONY: all build logic cosim layout picture test test-tcl test-rtl signoff clean \
         hold settle weights charge alternate extremes cosim-check
 
 # ------------------------------------------------------------------------------
@@ -24,7 +24,7 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: logic cosim spice/dac_array.spice
+build: logic cosim layout spice/dac_array.spice
 
 logic: build/sar_logic.spice
 
@@ -58,6 +58,27 @@ build/sar_logic.spice: build/sar_logic.v synth/netlist_spice.tcl
 
 spice/dac_array.spice: spice/dac_array.tcl
 	tclsh spice/dac_array.tcl > $@.new && mv $@.new $@
+
+# ------------------------------------------------------------------------------
+# Comparator core layout
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/comparator_core.gds
+
+# Magic keeps going after a Tcl error, so the GDS is removed first and must
+# exist afterwards.
+build/layout/comparator_core.gds: layout/comparator_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator_core.tcl \
+	    < /dev/null > build/layout/comparator_core.log 2>&1
+	@test -s $@ || { cat build/layout/comparator_core.log; exit 1; }
+	@grep -E '^[a-z0-9_]+ = ' build/layout/comparator_core.log
+
+picture: build/layout/comparator_core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/comparator_core.png
 
 # ------------------------------------------------------------------------------
 # Tests (what CI runs)

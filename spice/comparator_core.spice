@@ -14,7 +14,6 @@
 XMP     OUT  IN    VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ unstarved reset pull-up
 XMN     X    IN    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum switch, rail side
 XMS     OUT  NBDN  X    VSS  sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ starver, one finger of the NBDN diode
-XCW     OUT  VSS   cparasitic c=0.5f                                                                     $ wire, about 10 um of Metal1
 .ends comparator_core_nstage
 
 * ------------------------------------------------------------------------------
@@ -24,7 +23,6 @@ XCW     OUT  VSS   cparasitic c=0.5f                                            
 XMP     Y    IN    VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ switch, rail side
 XMS     OUT  NBUP  Y    VDD  sg13_lv_pmos w=0.3u  l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ starver, one finger of the NBUP diode
 XMN     OUT  IN    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unstarved reset pull-down
-XCW     OUT  VSS   cparasitic c=0.5f                                                                     $ wire, about 10 um of Metal1
 .ends comparator_core_pstage
 
 * ------------------------------------------------------------------------------
@@ -84,9 +82,6 @@ XMCLN   NBDN  ENB   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  as=0.051p ad=0
 XMNU    NBUP  NBDN  VSS   VSS  sg13_lv_nmos w=1.5u  l=1u    ng=5  as=0.306p ad=0.306p ps=3.84u  pd=3.84u   $ five fingers, half of XMND
 XMPU    NBUP  NBUP  VDD   VDD  sg13_lv_pmos w=1.5u  l=1u    ng=5  as=0.306p ad=0.306p ps=3.84u  pd=3.84u   $ five starver fingers
 XMCLP   NBUP  EN    VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ bias clamp
-XCWA    NA    VSS   cparasitic c=2f                                                                        $ mirror gate line, about 40 um
-XCWN    NBDN  VSS   cparasitic c=3f                                                                        $ bias line along the chain, about 60 um
-XCWP    NBUP  VSS   cparasitic c=3f                                                                        $ bias line along the chain, about 60 um
 
 * Enable: the source runs from launch until the latch is set
 XGEN    LAUNCH QB   ENB   VDD  VSS  comparator_core_nand
