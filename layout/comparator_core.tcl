@@ -2,7 +2,8 @@
 # comparator_core.tcl -- comparator core layout from the kit's generators
 # ==============================================================================
 # Run from the project's root: magic -dnull -noconsole -rcfile <kit magicrc>
-# layout/comparator_core.tcl. Every length is in um.
+# layout/comparator_core.tcl. Every length is in um. The script writes
+# build/layout/comparator_core.gds and prints its layout figures.
 
 # ------------------------------------------------------------------------------
 # Sizes: finger width, length and fingers of each device
@@ -43,10 +44,12 @@ set size(nand_n)      {0.3  0.13 1}
 
 set stage_pitch   3.4
 set starver_shift 1.3
+set jog           0.35
 set device_gap    0.4
 set section_gap   2.0
 set row_gap       0.6
 set track_pitch   0.44
+set middle_pitch  0.44
 set wire          0.2
 set rail_width    0.5
 set column_pitch  0.5
@@ -67,13 +70,22 @@ proc snap {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    set xa [snap [expr {min($x1, $x2)}]]; set xb [snap [expr {max($x1, $x2)}]]
+    set ya [snap [expr {min($y1, $y2)}]]; set yb [snap [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
     paint $layer
 }
 
 proc via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Via1 and Via2 stacked on a Metal2 pad long enough for its minimum area
+proc stack {x y} {
+    rect m1 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
+    via via1 $x $y
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.38}] [expr {$x + 0.1}] [expr {$y + 0.38}]
+    via via2 $x $y
 }
 
 # Fingers alternate between two nets, starting at the left contact
@@ -85,14 +97,18 @@ proc contacts {a b nf} {
     return $nets
 }
 
-# One device: name kind {w l nf} gate contact-nets
-proc mos {name kind size gate nets} {
+# One device. Options: gate outer (gate contact on the rail side) and
+# inward {nets} (contacts wired in the channel on the gate side).
+proc mos {name kind size gate nets args} {
     lassign $size w l nf
     if {$nf eq ""} {set nf 1}
     if {[llength $nets] == 2 && $nf > 1} {
         set nets [contacts {*}$nets $nf]
     }
-    return [list $name $kind $w $l $nf $gate $nets]
+    set device [dict create name $name kind $kind w $w l $l nf $nf gate $gate nets $nets \
+        gate_side inner inward {}]
+    foreach {key value} $args {dict set device $key $value}
+    return $device
 }
 
 proc dummy {name kind size} {
@@ -100,11 +116,28 @@ proc dummy {name kind size} {
     return [mos $name $kind $size $rail [list $rail $rail]]
 }
 
-# Generated cell of one size, with its contact positions
-proc cell {kind w l nf} {
+# Generated cell of one size, with its contact positions. Every cell has its
+# gate contacts at the bottom; one that needs them at the top is placed
+# upside down, because the generator's top contacts come too close to the
+# contact metal of a 0.15 um diffusion.
+proc cell {kind w l nf gate_at} {
     global cells
-    set key "$kind $w $l $nf"
+    set key "$kind $w $l $nf $gate_at"
     if {[info exists cells($key)]} {return $cells($key)}
+    if {$gate_at eq "top"} {
+        set c [cell $kind $w $l $nf bottom]
+        foreach field {bbox active metal} {
+            lassign [dict get $c $field] x1 y1 x2 y2
+            dict set c $field [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]]
+        }
+        set low [dict get $c gate_low]
+        dict set c gate_low [expr {-[dict get $c gate_high]}]
+        dict set c gate_high [expr {-$low}]
+        dict set c cy [expr {-[dict get $c cy]}]
+        dict set c orientation v
+        set cells($key) $c
+        return $c
+    }
     set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
     set diffusion [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
 
@@ -114,20 +147,14 @@ proc cell {kind w l nf} {
     load $name
     select top cell
     set bbox [select bbox]
-    select clear
-    select area via1
-    set vias [select bbox]
-    select clear
-    select area pc
-    set gates [select bbox]
-    select clear
-    select area $diffusion
-    set active [select bbox]
-    select clear
-    select area m1
-    set metal [select bbox]
+    foreach {layer field} [list via1 vias pc gates $diffusion active m1 metal] {
+        select clear
+        select area $layer
+        set found($field) [select bbox]
+    }
     select clear
 
+    set vias $found(vias)
     set cy [expr {([lindex $vias 1] + [lindex $vias 3]) / 2.0}]
     set first [expr {[lindex $vias 0] + 0.1}]
     set last [expr {[lindex $vias 2] - 0.1}]
@@ -139,16 +166,52 @@ proc cell {kind w l nf} {
     for {set i 0} {$i < $nf} {incr i} {
         lappend gx [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
     }
-    set gy [expr {([lindex $gates 1] + [lindex $gates 3]) / 2.0}]
-    set cells($key) [dict create name $name bbox $bbox cy $cy xs $xs gx $gx gy $gy \
-        gate_bottom [lindex $gates 1] active $active metal_top [lindex $metal 3]]
+    set gates $found(gates)
+    set cells($key) [dict create name $name bbox $bbox cy $cy xs $xs gx $gx \
+        gate_low [lindex $gates 1] gate_high [lindex $gates 3] \
+        active $found(active) metal $found(metal) orientation 0]
     return $cells($key)
 }
 
-# Row: kind and a list of {x device}; x is the left edge of the diffusion
+proc opposite {side} {
+    return [expr {$side eq "top" ? "bottom" : "top"}]
+}
+
+# Side of the device where its gate contact sits
+proc gate_at {row device} {
+    global rows
+    set rail [dict get $rows($row) rail]
+    if {[dict get $device gate_side] eq "outer"} {return $rail}
+    return [opposite $rail]
+}
+
+proc cell_of {row device} {
+    dict with device {}
+    return [cell $kind $w $l $nf [gate_at $row $device]]
+}
+
+proc width_of {row device} {
+    set active [dict get [cell_of $row $device] active]
+    return [expr {[lindex $active 2] - [lindex $active 0]}]
+}
+
+# Rows hold {x device}, x the left edge of the diffusion
 proc place {row x device} {
     global rows
     dict lappend rows($row) devices [list $x $device]
+}
+
+proc place_centre {row x device} {
+    place $row [expr {$x - [width_of $row $device] / 2.0}] $device
+}
+
+proc pack {row x devices} {
+    global device_gap
+    foreach device $devices {
+        place $row $x $device
+        set x [expr {$x + [width_of $row $device] + $device_gap}]
+    }
+    return $x
 }
 
 # Grid origin of a device whose diffusion starts at x
@@ -156,36 +219,30 @@ proc origin_x {c x} {
     return [snap [expr {$x - [lindex [dict get $c active] 0]}]]
 }
 
-proc width_of {device} {
-    lassign $device name kind w l nf
-    set c [cell $kind $w $l $nf]
-    set active [dict get $c active]
-    return [expr {[lindex $active 2] - [lindex $active 0]}]
+# The chain's rows share one channel between them, reached by Metal1 gate
+# stubs from both sides. The rows below have a channel each side.
+proc row {name kind rail outer inner shared} {
+    global rows row_order
+    set rows($name) [dict create kind $kind rail $rail outer $outer inner $inner \
+        shared $shared devices {}]
+    lappend row_order $name
 }
 
-# Devices side by side from x, returns the next free x
-proc pack {row x devices} {
-    global device_gap
-    foreach device $devices {
-        place $row $x $device
-        set x [expr {$x + [width_of $device] + $device_gap}]
-    }
-    return $x
-}
-
-set rows(chain_p) [dict create kind p devices {}]
-set rows(chain_n) [dict create kind n devices {}]
-set rows(vccs_p)  [dict create kind p devices {}]
-set rows(vccs_n)  [dict create kind n devices {}]
-set rows(logic_p) [dict create kind p devices {}]
-set rows(logic_n) [dict create kind n devices {}]
-set row_order {chain_p chain_n vccs_p vccs_n logic_p logic_n}
+set row_order {}
+row chain_p p top    "chain_p outer" "chain middle"  1
+row chain_n n bottom "chain_n outer" "chain middle"  1
+row vccs_p  p top    "vccs_p outer"  "vccs_p inner"  0
+row vccs_n  n top    "vccs_n outer"  "vccs_n inner"  0
+set channel_order {{chain_p outer} {chain middle} {chain_n outer} {vccs_p outer} {vccs_p inner}
+    {vccs_n outer} {vccs_n inner}}
 
 # ==============================================================================
 # Starved chain
 # ==============================================================================
 # Every stage takes one slot of the pitch, switch or unstarved device at the
-# left, starver at the right, so all starvers of a polarity sit alike.
+# left, starver at the right, so all starvers of a polarity sit alike. The
+# switch gates of a stage face each other across the shared channel and
+# every stage output is wired there.
 
 set stages {
     XSD0 p VDD    D0
@@ -215,40 +272,40 @@ set stages {
 set slot 0
 foreach {stage polarity in out} $stages {
     set x [expr {$slot * $stage_pitch}]
+    set centre [expr {$x + 0.435}]
     set inner $stage.node
     if {$polarity eq "p"} {
-        place chain_p $x [mos $stage.MP p $size(switch_p) $in [list VDD $inner]]
-        place chain_p [expr {$x + $starver_shift}] [mos $stage.MS p $size(starver) NBUP [list $inner $out]]
-        place chain_n $x [mos $stage.MN n $size(switch_n) $in [list $out VSS]]
+        place_centre chain_p $centre [mos $stage.MP p $size(switch_p) $in [list VDD $inner]]
+        place chain_p [expr {$x + $starver_shift}] \
+            [mos $stage.MS p $size(starver) NBUP [list $inner $out] inward [list $out]]
+        place_centre chain_n $centre [mos $stage.MN n $size(switch_n) $in [list VSS $out] inward [list $out]]
     } else {
-        place chain_p $x [mos $stage.MP p $size(switch_p) $in [list VDD $out]]
-        place chain_n $x [mos $stage.MN n $size(switch_n) $in [list VSS $inner]]
-        place chain_n [expr {$x + $starver_shift}] [mos $stage.MS n $size(starver) NBDN [list $inner $out]]
+        place_centre chain_p $centre [mos $stage.MP p $size(switch_p) $in [list VDD $out] inward [list $out]]
+        place_centre chain_n $centre [mos $stage.MN n $size(switch_n) $in [list VSS $inner]]
+        place chain_n [expr {$x + $starver_shift}] \
+            [mos $stage.MS n $size(starver) NBDN [list $inner $out] inward [list $out]]
     }
     incr slot
 }
 set chain_end [expr {$slot * $stage_pitch}]
 
-# ==============================================================================
-# Select gates
-# ==============================================================================
+# ------------------------------------------------------------------------------
+# Select gates, in the free starver slots next to the nodes they pass
+# ------------------------------------------------------------------------------
+# NMOS halves go under PMOS-starved stages, PMOS halves over NMOS-starved ones.
 
-set select_p {}
-set select_n {}
-foreach {gate a y en enb} {
-    XTA0 C04 M0 INVB0 INV0
-    XTA1 C06 M0 INV0  INVB0
-    XTB0 M0  M1 INVB1 INV1
-    XTB1 C10 M1 INV1  INVB1
-    XTC0 M1  S  INVB2 INV2
-    XTC1 C20 S  INV2  INVB2
+foreach {gate a y en enb n_slot p_slot} {
+    XTA0 C04 M0 INVB0 INV0   4  5
+    XTA1 C06 M0 INV0  INVB0  6  7
+    XTB0 M0  M1 INVB1 INV1   8  9
+    XTB1 C10 M1 INV1  INVB1 10 11
+    XTC1 C20 S  INV2  INVB2 18 19
+    XTC0 M1  S  INVB2 INV2  20 21
 } {
-    lappend select_p [mos $gate.MP p $size(tgate) $enb [list $a $y]]
-    lappend select_n [mos $gate.MN n $size(tgate) $en [list $a $y]]
-}
-foreach {gate a y} {XII0 INV0 INVB0 XII1 INV1 INVB1 XII2 INV2 INVB2} {
-    lappend select_p [mos $gate.MP p $size(inv_p) $a [list $y VDD]]
-    lappend select_n [mos $gate.MN n $size(inv_n) $a [list $y VSS]]
+    place chain_n [expr {$n_slot * $stage_pitch + $starver_shift}] \
+        [mos $gate.MN n $size(tgate) $en [list $a $y] gate_side outer inward [list $a $y]]
+    place chain_p [expr {$p_slot * $stage_pitch + $starver_shift}] \
+        [mos $gate.MP p $size(tgate) $enb [list $a $y] gate_side outer inward [list $a $y]]
 }
 
 # ==============================================================================
@@ -309,79 +366,90 @@ foreach k {1 2 3 4} {
     lappend vccs_n [mos XMK$k n $size(unit_switch) CUR[expr {$k - 1}] [list NBDN U$k]]
 }
 
-# ==============================================================================
-# Latch
-# ==============================================================================
-# QB = not (S or (Q and LAUNCH)); the enable NAND and the output inverters
-# sit beside it.
-
-set latch_p [list \
-    [mos XMLP1 p $size(latch_p) S {QB P1}] \
-    [mos XMLP2 p $size(latch_p) Q {P1 VDD}] \
-    [mos XMLP3 p $size(latch_p) LAUNCH {VDD P1}] \
-    [mos XILQ.MP p $size(inv_p) QB {VDD Q}] \
-    [mos XIOUT.MP p $size(inv_p) QB {VDD OUT}] \
-    [mos XGEN.MPA p $size(nand_p) LAUNCH {VDD ENB}] \
-    [mos XGEN.MPB p $size(nand_p) QB {ENB VDD}] \
-    [mos XIEN.MP p $size(inv_p) ENB {VDD EN}]]
-
-set latch_n [list \
-    [mos XMLN1 n $size(latch_set) S {QB VSS}] \
-    [mos XMLN2 n $size(latch_n) Q {QB N1}] \
-    [mos XMLN3 n $size(latch_n) LAUNCH {N1 VSS}] \
-    [mos XILQ.MN n $size(inv_n) QB {VSS Q}] \
-    [mos XIOUT.MN n $size(inv_n) QB {VSS OUT}] \
-    [mos XGEN.MNA n $size(nand_n) LAUNCH {ENB GX}] \
-    [mos XGEN.MNB n $size(nand_n) QB {GX VSS}] \
-    [mos XIEN.MN n $size(inv_n) ENB {VSS EN}]]
-
-# ------------------------------------------------------------------------------
-# Rows below the chain
-# ------------------------------------------------------------------------------
+# INV inverters of the select gates, static, after the source
+foreach {gate a y} {XII0 INV0 INVB0 XII1 INV1 INVB1 XII2 INV2 INVB2} {
+    lappend vccs_p [mos $gate.MP p $size(inv_p) $a [list $y VDD]]
+    lappend vccs_n [mos $gate.MN n $size(inv_n) $a [list $y VSS]]
+}
 
 pack vccs_p 0 $vccs_p
 pack vccs_n 0 $vccs_n
-set latch_x [expr {max([pack logic_p 0 $select_p], [pack logic_n 0 $select_n]) + $section_gap}]
-pack logic_p $latch_x $latch_p
-pack logic_n $latch_x $latch_n
+
+# ==============================================================================
+# Latch
+# ==============================================================================
+# QB = not (S or (Q and LAUNCH)), with the enable NAND and the inverters. It
+# ends the chain rows; each PMOS sits over the NMOS with the same gate.
+
+set latch {
+    {XMLP1    latch_p S      {QB P1}    XMLN1    latch_set S      {QB VSS}}
+    {XMLP2    latch_p Q      {P1 VDD}   XMLN2    latch_n   Q      {QB N1}}
+    {XMLP3    latch_p LAUNCH {VDD P1}   XMLN3    latch_n   LAUNCH {N1 VSS}}
+    {XILQ.MP  inv_p   QB     {VDD Q}    XILQ.MN  inv_n     QB     {VSS Q}}
+    {XIOUT.MP inv_p   QB     {VDD OUT}  XIOUT.MN inv_n     QB     {VSS OUT}}
+    {XGEN.MPA nand_p  LAUNCH {VDD ENB}  XGEN.MNA nand_n    LAUNCH {ENB GX}}
+    {XGEN.MPB nand_p  QB     {ENB VDD}  XGEN.MNB nand_n    QB     {GX VSS}}
+    {XIEN.MP  inv_p   ENB    {VDD EN}   XIEN.MN  inv_n     ENB    {VSS EN}}
+}
+
+set x [expr {$chain_end + $section_gap}]
+foreach pair $latch {
+    lassign $pair p_name p_size p_gate p_nets n_name n_size n_gate n_nets
+    set upper [mos $p_name p $size($p_size) $p_gate $p_nets]
+    set lower [mos $n_name n $size($n_size) $n_gate $n_nets]
+    set half [expr {max([width_of chain_p $upper], [width_of chain_n $lower]) / 2.0}]
+    place_centre chain_p [expr {$x + $half}] $upper
+    place_centre chain_n [expr {$x + $half}] $lower
+    set x [expr {$x + 2 * $half + $device_gap}]
+}
 
 # ==============================================================================
 # Pins, channels and tracks
 # ==============================================================================
-# Each row has a channel above for its sources and drains and one below for
-# its gates. A net gets one Metal3 trunk in each channel it uses, and a Metal4
-# column joins the trunks of a net that uses more than one channel.
+# A net gets one Metal3 trunk in each channel it uses, and a Metal4 column
+# joins the trunks of a net that uses more than one channel.
 
 set pins {}
 set device_count 0
 foreach row $row_order {
     set kind [dict get $rows($row) kind]
     set rail [expr {$kind eq "n" ? "VSS" : "VDD"}]
+    set shared [dict get $rows($row) shared]
     foreach entry [dict get $rows($row) devices] {
         lassign $entry x device
-        lassign $device name kind w l nf gate nets
-        set c [cell $kind $w $l $nf]
-        set shift [origin_x $c $x]
-        foreach cx [dict get $c xs] net $nets {
-            set px [expr {$cx + $shift}]
+        set c [cell_of $row $device]
+        set ox [origin_x $c $x]
+        foreach cx [dict get $c xs] net [dict get $device nets] {
+            set px [expr {$ox + $cx}]
             if {$net eq $rail} {
-                lappend pins [list $row rail $net $px]
+                lappend pins [list rail $row {} $net $px]
+            } elseif {$net in [dict get $device inward]} {
+                lappend pins [list sd $row [dict get $rows($row) inner] $net $px]
             } else {
-                lappend pins [list $row sd $net $px]
+                lappend pins [list sd $row [dict get $rows($row) outer] $net $px]
             }
         }
         set gx [dict get $c gx]
-        set middle [expr {([lindex $gx 0] + [lindex $gx end]) / 2.0 + $shift}]
-        lappend pins [list $row gate $gate $middle]
+        set net [dict get $device gate]
+        if {[dict get $device gate_side] eq "outer"} {
+            lappend pins [list outer_gate $row [dict get $rows($row) outer] $net \
+                [expr {$ox + [lindex $gx 0]}] $device $ox]
+        } elseif {$shared} {
+            set offset [expr {[dict get $device l] < 0.5 ? -$jog : 0.0}]
+            lappend pins [list stub_gate $row [dict get $rows($row) inner] $net \
+                [expr {$ox + [lindex $gx 0] + $offset}] $device $ox]
+        } else {
+            set middle [expr {$ox + ([lindex $gx 0] + [lindex $gx end]) / 2.0}]
+            lappend pins [list gate $row [dict get $rows($row) inner] $net $middle $device $ox]
+        }
         incr device_count
     }
 }
 
 # Channels used by each net, and its pin span in each
 foreach pin $pins {
-    lassign $pin row side net x
-    if {$side eq "rail"} continue
-    set channel "$row $side"
+    lassign $pin type row channel net x
+    if {$type eq "rail"} continue
     if {![info exists span($channel,$net)]} {
         set span($channel,$net) [list $x $x]
         lappend channel_nets($channel) $net
@@ -393,11 +461,6 @@ foreach pin $pins {
 }
 
 # Columns: power on Metal2 at the left, signals on Metal4 over the rows
-proc row_index {channel} {
-    global row_order
-    return [lsearch $row_order [lindex $channel 0]]
-}
-
 set column(VSS) $vss_x
 set column(VDD) $vdd_x
 set taken {}
@@ -409,12 +472,12 @@ foreach net [lsort [array names net_channels]] {
     set bottom -1
     foreach channel $net_channels($net) {
         lappend xs {*}$span($channel,$net)
-        set top [expr {min($top, [row_index $channel])}]
-        set bottom [expr {max($bottom, [row_index $channel])}]
+        set index [lsearch $channel_order $channel]
+        set top [expr {min($top, $index)}]
+        set bottom [expr {max($bottom, $index)}]
     }
     set xs [lsort -real $xs]
-    set centre [lindex $xs [expr {[llength $xs] / 2}]]
-    set home [expr {round($centre / $column_pitch)}]
+    set home [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $column_pitch)}]
     for {set step 0} {$step < 400} {incr step} {
         set slot [expr {$home + ($step % 2 ? -($step + 1) / 2 : $step / 2)}]
         set free [expr {$slot >= 0}]
@@ -428,10 +491,16 @@ foreach net [lsort [array names net_channels]] {
     set column($net) [expr {$slot * $column_pitch}]
 }
 
-# Left-edge packing of trunks into tracks, track 0 next to the row
+# Left-edge packing of trunks into tracks, track 0 next to the row above. In
+# the shared channel NBUP and NBDN take the outermost tracks, with an empty
+# track and LAUNCH between them and the rest, so no stub of a stage node runs
+# past a bias via and LAUNCH runs beside no stage node.
 foreach channel [array names channel_nets] {
     set intervals {}
+    set first 0
+    if {$channel eq "chain middle"} {set first 2}
     foreach net $channel_nets($channel) {
+        if {$channel eq "chain middle" && $net in {NBUP NBDN LAUNCH}} continue
         lassign $span($channel,$net) a b
         if {[info exists column($net)]} {
             set a [expr {min($a, $column($net))}]
@@ -459,9 +528,46 @@ foreach channel [array names channel_nets] {
         } else {
             lset ends $track $b
         }
-        set trunk($channel,$net) [list $a $b $track]
+        set trunk($channel,$net) [list $a $b [expr {$track + $first}]]
     }
-    set tracks($channel) [llength $ends]
+    set tracks($channel) [expr {[llength $ends] + $first}]
+    if {$channel eq "chain middle"} {
+        foreach net {NBUP LAUNCH NBDN} track [list 0 $tracks($channel) [expr {$tracks($channel) + 1}]] {
+            lassign $span($channel,$net) a b
+            if {[info exists column($net)]} {
+                set a [expr {min($a, $column($net))}]
+                set b [expr {max($b, $column($net))}]
+            }
+            set trunk($channel,$net) [list [expr {$a - 0.15}] [expr {$b + 0.15}] $track]
+        }
+        set tracks($channel) [expr {$tracks($channel) + 2}]
+    }
+}
+
+proc tracks_of {channel} {
+    global tracks
+    if {[info exists tracks($channel)]} {return $tracks($channel)}
+    return 0
+}
+
+# Stubs reach the shared channel from both sides, so two of them must never
+# overlap on one layer; the placement above keeps them apart.
+set reaching {}
+foreach pin $pins {
+    lassign $pin type row channel net x
+    if {$channel ne "chain middle"} continue
+    set layer [expr {$type eq "sd" ? "m2" : "m1"}]
+    lappend reaching [list $layer $x [dict get $rows($row) rail] $net [lindex $trunk($channel,$net) 2]]
+}
+foreach one $reaching {
+    lassign $one layer x side net track
+    foreach other $reaching {
+        lassign $other olayer ox oside onet otrack
+        if {$olayer ne $layer || $side ne "top" || $oside ne "bottom" || $onet eq $net} continue
+        if {abs($ox - $x) < 0.45 && $otrack <= $track} {
+            error "stubs of $net and $onet cross at x = $x"
+        }
+    }
 }
 
 # ==============================================================================
@@ -470,53 +576,92 @@ foreach channel [array names channel_nets] {
 # Offsets are from each row's contact line. The tie strip runs under the rail,
 # 0.5 clear of the devices.
 
-set y 0.0
+set cursor 0.0
+set after_shared 0
 foreach row $row_order {
-    set top -99
-    set bottom 99
+    set rail [dict get $rows($row) rail]
+    set high -99
+    set low 99
     set gate_low 99
+    set gate_high -99
     set metal_high -99
+    set metal_low 99
     foreach entry [dict get $rows($row) devices] {
-        lassign [lindex $entry 1] name kind w l nf
-        set c [cell $kind $w $l $nf]
+        set device [lindex $entry 1]
+        set c [cell_of $row $device]
         set cy [dict get $c cy]
         set bbox [dict get $c bbox]
-        set top [expr {max($top, [lindex $bbox 3] - $cy)}]
-        set bottom [expr {min($bottom, [lindex $bbox 1] - $cy)}]
-        set gate_low [expr {min($gate_low, [dict get $c gate_bottom] - $cy)}]
-        set metal_high [expr {max($metal_high, [dict get $c metal_top] - $cy, 0.35)}]
+        set high [expr {max($high, [lindex $bbox 3] - $cy)}]
+        set low [expr {min($low, [lindex $bbox 1] - $cy)}]
+        set metal [dict get $c metal]
+        set metal_high [expr {max($metal_high, [lindex $metal 3] - $cy, 0.35)}]
+        set metal_low [expr {min($metal_low, [lindex $metal 1] - $cy, -0.35)}]
+        if {[dict get $device gate_side] eq "outer"} {
+            if {$rail eq "top"} {
+                set high [expr {max($high, [dict get $c gate_high] - $cy + 0.5)}]
+                set metal_high [expr {max($metal_high, [dict get $c gate_high] - $cy + 0.45)}]
+            } else {
+                set low [expr {min($low, [dict get $c gate_low] - $cy - 0.5)}]
+                set metal_low [expr {min($metal_low, [dict get $c gate_low] - $cy - 0.45)}]
+            }
+        } else {
+            set gate_low [expr {min($gate_low, [dict get $c gate_low] - $cy)}]
+            set gate_high [expr {max($gate_high, [dict get $c gate_high] - $cy)}]
+        }
     }
-    set tie_low [expr {$top + 0.5}]
-    set rail_y [expr {$tie_low + 0.18}]
-    set gate_y [expr {$gate_low - 0.4}]
-    set n_sd 0
-    set n_gate 0
-    if {[info exists tracks($row\ sd)]} {set n_sd $tracks($row\ sd)}
-    if {[info exists tracks($row\ gate)]} {set n_gate $tracks($row\ gate)}
-    set above [expr {$rail_y + 0.8 + $n_sd * $track_pitch}]
-    set above [expr {max($above, $tie_low + 0.8)}]
-    set below [expr {$gate_y - 0.5 - $n_gate * $track_pitch}]
-    set below [expr {min($below, $bottom - 0.2)}]
-    set base [snap [expr {$y - $above}]]
-    dict set rows($row) base $base
-    dict set rows($row) tie_low [expr {$base + $tie_low}]
-    dict set rows($row) rail_y [expr {$base + $rail_y}]
-    dict set rows($row) gate_y [expr {$base + $gate_y}]
-    dict set rows($row) sd_track0 [expr {$base + $rail_y + $rail_width / 2.0 + 0.55}]
-    dict set rows($row) gate_track0 [expr {$base + $gate_y - 0.6}]
-    dict set rows($row) well_low [expr {$base + $bottom}]
-    dict set rows($row) metal_high [expr {$base + $metal_high}]
-    set y [expr {$base + $below - $row_gap}]
-}
-set cell_bottom [expr {$y + $row_gap}]
+    set n_outer [tracks_of [dict get $rows($row) outer]]
+    set n_inner [tracks_of [dict get $rows($row) inner]]
 
-proc track_y {channel track} {
-    global rows track_pitch
-    lassign $channel row side
-    if {$side eq "sd"} {
-        return [expr {[dict get $rows($row) sd_track0] + $track * $track_pitch}]
+    if {$rail eq "top"} {
+        set tie_low [expr {$high + 0.5}]
+        set rail_y [expr {$tie_low + 0.18}]
+        set above [expr {max($rail_y + 0.8 + $n_outer * $track_pitch, $tie_low + 1.0)}]
+        set base [snap [expr {$cursor - $above}]]
+        dict set rows($row) tie_low [expr {$base + $tie_low}]
+        dict set rows($row) outer_y [expr {$base + $rail_y + 0.8}]
+        dict set rows($row) outer_step $track_pitch
+        dict set rows($row) metal_gap [expr {$rail_y - $rail_width / 2.0 - $metal_high}]
+        if {[dict get $rows($row) shared]} {
+            dict set rows($row) inner_y [expr {$base + $low - 0.5}]
+            set cursor [expr {$base + $low - 0.5 - max($n_inner - 1, 0) * $middle_pitch}]
+            set after_shared 1
+            dict set rows($row) base $base
+            dict set rows($row) rail_y [expr {$base + $rail_y}]
+            dict set rows($row) well [list [expr {$base + $low}] [expr {$base + $tie_low + 0.76}]]
+            continue
+        }
+        set gate_y [expr {$gate_low - 0.4}]
+        set below [expr {max(0.3 - $gate_y + 0.6 + $n_inner * $track_pitch, 0.2 - $low)}]
+        dict set rows($row) gate_y [expr {$base + $gate_y}]
+        dict set rows($row) inner_y [expr {$base + $gate_y - 0.6}]
+        dict set rows($row) well [list [expr {$base + $low}] [expr {$base + $tie_low + 0.76}]]
+    } else {
+        set base [snap [expr {$cursor - 0.5 - $high}]]
+        set tie_high [expr {$low - 0.5}]
+        set rail_y [expr {$tie_high - 0.18}]
+        set below [expr {max(-$rail_y + 0.8 + $n_outer * $track_pitch, 1.0 - $tie_high)}]
+        dict set rows($row) tie_high [expr {$base + $tie_high}]
+        dict set rows($row) outer_y [expr {$base + $rail_y - 0.8}]
+        dict set rows($row) outer_step [expr {-$track_pitch}]
+        dict set rows($row) metal_gap [expr {$metal_low - $rail_y - $rail_width / 2.0}]
     }
-    return [expr {[dict get $rows($row) gate_track0] - $track * $track_pitch}]
+    dict set rows($row) base $base
+    dict set rows($row) rail_y [expr {$base + $rail_y}]
+    set cursor [expr {$base - $below - $row_gap}]
+}
+set cell_bottom [expr {$cursor + $row_gap}]
+
+# Track positions: outer channels step away from the rail, inner ones downward
+proc track_y {channel track} {
+    global rows track_pitch middle_pitch
+    lassign $channel row side
+    if {$row eq "chain"} {
+        return [expr {[dict get $rows(chain_p) inner_y] - $track * $middle_pitch}]
+    }
+    if {$side eq "outer"} {
+        return [expr {[dict get $rows($row) outer_y] + $track * [dict get $rows($row) outer_step]}]
+    }
+    return [expr {[dict get $rows($row) inner_y] - $track * $track_pitch}]
 }
 
 # ==============================================================================
@@ -526,57 +671,47 @@ proc track_y {channel track} {
 cellname create comparator_core
 load comparator_core
 
-set right 0
 foreach row $row_order {
     set kind [dict get $rows($row) kind]
     set rail [expr {$kind eq "n" ? "VSS" : "VDD"}]
     set base [dict get $rows($row) base]
     set rail_y [dict get $rows($row) rail_y]
-    set gate_y [dict get $rows($row) gate_y]
     set row_right 0
 
-    # Devices, contact metal and gate straps
     foreach entry [dict get $rows($row) devices] {
         lassign $entry x device
-        lassign $device name kind w l nf gate nets
-        set c [cell $kind $w $l $nf]
+        set c [cell_of $row $device]
         set bbox [dict get $c bbox]
         set ox [origin_x $c $x]
         set oy [snap [expr {$base - [dict get $c cy]}]]
-        box values [snap [expr {$ox + [lindex $bbox 0]}]]um [snap [expr {$oy + [lindex $bbox 1]}]]um \
-            [snap [expr {$ox + [lindex $bbox 0]}]]um [snap [expr {$oy + [lindex $bbox 1]}]]um
-        getcell [dict get $c name]
-        set cy [expr {$oy + [dict get $c cy]}]
+        set llx [snap [expr {$ox + [lindex $bbox 0]}]]
+        set lly [snap [expr {$oy + [lindex $bbox 1]}]]
+        box values ${llx}um ${lly}um ${llx}um ${lly}um
+        getcell [dict get $c name] [dict get $c orientation]
         set row_right [expr {max($row_right, $ox + [lindex [dict get $c active] 2])}]
 
-        foreach cx [dict get $c xs] net $nets {
+        # Contact metal grows away from the gate, to its minimum area
+        set away [expr {[gate_at $row $device] eq "top" ? -1 : 1}]
+        foreach cx [dict get $c xs] net [dict get $device nets] {
             set px [expr {$ox + $cx}]
-            rect m1 [expr {$px - 0.1}] [expr {$cy - 0.1}] [expr {$px + 0.1}] [expr {$cy + 0.35}]
+            rect m1 [expr {$px - 0.1}] [expr {$base - 0.1 * $away}] [expr {$px + 0.1}] [expr {$base + 0.35 * $away}]
             if {$net eq $rail} {
-                rect m2 [expr {$px - 0.1}] [expr {$cy - 0.1}] [expr {$px + 0.1}] [expr {$rail_y + 0.15}]
+                rect m2 [expr {$px - 0.1}] [expr {$base - 0.1 * $away}] [expr {$px + 0.1}] \
+                    [expr {$rail_y + 0.15 * ($rail_y > $base ? 1 : -1)}]
                 via via1 $px $rail_y
             }
         }
-        set gx [dict get $c gx]
-        set gy [expr {$oy + [dict get $c gy]}]
-        foreach g $gx {
-            set px [expr {$ox + $g}]
-            rect m1 [expr {$px - 0.1}] [expr {$gate_y - 0.15}] [expr {$px + 0.1}] $gy
-        }
-        set g1 [expr {$ox + [lindex $gx 0]}]
-        set g2 [expr {$ox + [lindex $gx end]}]
-        rect m1 [expr {$g1 - 0.1}] [expr {$gate_y - 0.15}] [expr {$g2 + 0.1}] [expr {$gate_y + 0.1}]
-        set gm [snap [expr {($g1 + $g2) / 2.0}]]
-        rect m1 [expr {$gm - 0.11}] [expr {$gate_y - 0.15}] [expr {$gm + 0.11}] [expr {$gate_y + 0.15}]
-        via via1 $gm $gate_y
     }
-    set right [expr {max($right, $row_right)}]
     dict set rows($row) right $row_right
 
     # Tie strip and rail
-    set tie_low [dict get $rows($row) tie_low]
     set tie_x1 -0.5
     set tie_x2 [expr {$row_right + 0.5}]
+    if {[dict get $rows($row) rail] eq "top"} {
+        set tie_low [dict get $rows($row) tie_low]
+    } else {
+        set tie_low [expr {[dict get $rows($row) tie_high] - 0.36}]
+    }
     if {$kind eq "n"} {
         rect psd $tie_x1 $tie_low $tie_x2 [expr {$tie_low + 0.36}]
         rect psc [expr {$tie_x1 + 0.07}] [expr {$tie_low + 0.07}] [expr {$tie_x2 - 0.07}] [expr {$tie_low + 0.29}]
@@ -584,31 +719,65 @@ foreach row $row_order {
     } else {
         rect nsd $tie_x1 $tie_low $tie_x2 [expr {$tie_low + 0.36}]
         rect nsc [expr {$tie_x1 + 0.07}] [expr {$tie_low + 0.07}] [expr {$tie_x2 - 0.07}] [expr {$tie_low + 0.29}]
-        rect nwell [expr {$tie_x1 - 0.4}] [dict get $rows($row) well_low] [expr {$tie_x2 + 0.4}] [expr {$tie_low + 0.76}]
+        lassign [dict get $rows($row) well] well_low well_high
+        rect nwell [expr {$tie_x1 - 0.4}] $well_low [expr {$tie_x2 + 0.4}] $well_high
         set rail_x1 [expr {$vdd_x - 0.4}]
     }
     rect m1 $rail_x1 [expr {$rail_y - $rail_width / 2.0}] $tie_x2 [expr {$rail_y + $rail_width / 2.0}]
-    set power_x $column($rail)
-    via via1 [expr {$power_x - 0.25}] $rail_y
-    via via1 [expr {$power_x + 0.25}] $rail_y
+    via via1 [expr {$column($rail) - 0.25}] $rail_y
+    via via1 [expr {$column($rail) + 0.25}] $rail_y
 }
 
 # Stubs from the pins to their tracks
 foreach pin $pins {
-    lassign $pin row side net x
-    if {$side eq "rail"} continue
-    set channel "$row $side"
+    lassign $pin type row channel net x device ox
+    if {$type eq "rail"} continue
     lassign $trunk($channel,$net) a b track
     set ty [track_y $channel $track]
+    set base [dict get $rows($row) base]
     set x [snap $x]
-    if {$side eq "sd"} {
-        set cy [dict get $rows($row) base]
-        rect m2 [expr {$x - 0.1}] [expr {$cy - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.15}]
-    } else {
-        set gy [dict get $rows($row) gate_y]
-        rect m2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$gy + 0.15}]
+    set end [expr {$ty > $base ? 0.15 : -0.15}]
+    switch $type {
+        sd {
+            rect m2 [expr {$x - 0.1}] [expr {$base - 0.1 * ($ty > $base ? 1 : -1)}] [expr {$x + 0.1}] [expr {$ty + $end}]
+            via via2 $x $ty
+        }
+        gate {
+            set c [cell_of $row $device]
+            set gate_y [dict get $rows($row) gate_y]
+            set gy [expr {$base + ([dict get $c gate_low] + [dict get $c gate_high]) / 2.0 - [dict get $c cy]}]
+            set gx [dict get $c gx]
+            foreach g $gx {
+                set px [expr {$ox + $g}]
+                rect m1 [expr {$px - 0.1}] [expr {$gate_y - 0.15}] [expr {$px + 0.1}] $gy
+            }
+            rect m1 [expr {$ox + [lindex $gx 0] - 0.1}] [expr {$gate_y - 0.15}] \
+                [expr {$ox + [lindex $gx end] + 0.1}] [expr {$gate_y + 0.1}]
+            rect m1 [expr {$x - 0.11}] [expr {$gate_y - 0.15}] [expr {$x + 0.11}] [expr {$gate_y + 0.15}]
+            via via1 $x $gate_y
+            rect m2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$gate_y + 0.15}]
+            via via2 $x $ty
+        }
+        stub_gate {
+            set c [cell_of $row $device]
+            set gy [expr {$base + ([dict get $c gate_low] + [dict get $c gate_high]) / 2.0 - [dict get $c cy]}]
+            set gx [snap [expr {$ox + [lindex [dict get $c gx] 0]}]]
+            rect m1 [expr {$gx - 0.1}] $gy [expr {$gx + 0.1}] [expr {$ty + ($ty > $gy ? 0.1 : -0.1)}]
+            rect m1 $gx [expr {$ty - 0.15}] $x [expr {$ty + 0.15}]
+            stack $x $ty
+        }
+        outer_gate {
+            set c [cell_of $row $device]
+            set out [expr {$ty > $base ? 1 : -1}]
+            set edge [expr {$out > 0 ? [dict get $c gate_high] : [dict get $c gate_low]}]
+            set gy [expr {$base + ([dict get $c gate_low] + [dict get $c gate_high]) / 2.0 - [dict get $c cy]}]
+            set vy [expr {$base + $edge - [dict get $c cy] + 0.3 * $out}]
+            rect m1 [expr {$x - 0.13}] $gy [expr {$x + 0.13}] [expr {$vy + 0.15 * $out}]
+            via via1 $x $vy
+            rect m2 [expr {$x - 0.1}] [expr {$vy - 0.15 * $out}] [expr {$x + 0.1}] [expr {$ty + $end}]
+            via via2 $x $ty
+        }
     }
-    via via2 $x $ty
 }
 
 # Trunks and columns
@@ -620,11 +789,10 @@ foreach name [array names trunk] {
     lappend net_tracks($net) $ty
 }
 
-set cell_top 0.0
 foreach net [array names column] {
     set x $column($net)
     if {$net eq "VDD" || $net eq "VSS"} {
-        rect m2 [expr {$x - $power_width / 2.0}] $cell_bottom [expr {$x + $power_width / 2.0}] $cell_top
+        rect m2 [expr {$x - $power_width / 2.0}] $cell_bottom [expr {$x + $power_width / 2.0}] 0.0
         if {[info exists net_tracks($net)]} {
             foreach ty $net_tracks($net) {via via2 $x $ty}
         }
@@ -672,22 +840,25 @@ foreach net {T LAUNCH CUR0 CUR1 CUR2 CUR3 INV0 INV1 INV2 OUT VDD VSS} {
 set latchup 0.0
 foreach row $row_order {
     if {[dict get $rows($row) kind] ne "n"} continue
+    set base [dict get $rows($row) base]
     foreach entry [dict get $rows($row) devices] {
-        lassign [lindex $entry 1] name kind w l nf
-        set c [cell $kind $w $l $nf]
-        set low [expr {[dict get $rows($row) base] + [lindex [dict get $c active] 1] - [dict get $c cy]}]
-        set latchup [expr {max($latchup, [dict get $rows($row) tie_low] - $low)}]
+        set c [cell_of $row [lindex $entry 1]]
+        set active [dict get $c active]
+        if {[dict get $rows($row) rail] eq "top"} {
+            set far [expr {[dict get $rows($row) tie_low] - ($base + [lindex $active 1] - [dict get $c cy])}]
+        } else {
+            set far [expr {$base + [lindex $active 3] - [dict get $c cy] - [dict get $rows($row) tie_high]}]
+        }
+        set latchup [expr {max($latchup, $far)}]
     }
 }
 
 # Space beside the wide lines: Metal1 rails and Metal2 power columns
 set metal1_space 99
 foreach row $row_order {
-    set gap [expr {[dict get $rows($row) rail_y] - $rail_width / 2.0 - [dict get $rows($row) metal_high]}]
-    set metal1_space [expr {min($metal1_space, $gap)}]
+    set metal1_space [expr {min($metal1_space, [dict get $rows($row) metal_gap])}]
 }
-set metal2_space [expr {abs($vdd_x - $vss_x) - $power_width}]
-set metal2_space [expr {min($metal2_space, -($vdd_x + $power_width / 2.0) + 0.05)}]
+set metal2_space [expr {min(abs($vdd_x - $vss_x) - $power_width, -($vdd_x + $power_width / 2.0) - 0.5)}]
 
 select top cell
 set bbox [select bbox]
