@@ -96,6 +96,7 @@ test-rtl: build/sar_logic.v
 signoff: build
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run signoff/comparator_core.toml
 
 # ------------------------------------------------------------------------------
 # Recorded runs outside CI

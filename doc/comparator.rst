@@ -87,8 +87,9 @@ and a minimum inverter that restores the edge. Each DEL segment has a
 transmission-gate bypass. The flip-flop has a slow output stage (0.5 um long)
 so that DEC outlasts the hold time of the registers clocked by the same edge.
 
-Every node of the chain carries an estimated wire load (0.5 fF a stage, 2 to
-3 fF on the bias lines), and every MOS gives its junction areas.
+The core's schematic carries no wire loads, because its layout is drawn and
+extracted (section 7). Each node of the buffer chain carries an estimated
+0.3 fF, and every MOS gives its junction areas.
 
 4 Trim
 ------
@@ -97,13 +98,13 @@ The trim codes set the delay as in the table below. The starved delay scales
 with the number of pairs and with the inverse of the VCCS current, the
 buffer delay with DEL alone.
 
-===== ==================================================== ==========================
-Code  Effect                                               Range
-===== ==================================================== ==========================
-INV   starved pairs = 2 + INV0 + 2 INV1 + 5 INV2            2 to 10 pairs
-CUR   current = base x (1 + (CUR0/2 + CUR1 + 2 CUR2 + 4 CUR3)/16) 1 to 1.47 x base
-DEL   buffer pairs = DEL0 + 2 DEL1 + 4 DEL2 + 8 DEL3        0 to 15 pairs
-===== ==================================================== ==========================
+===== ============================================================ ================
+Code  Effect                                                       Range
+===== ============================================================ ================
+INV   starved pairs = 2 + INV0 + 2 INV1 + 5 INV2                   2 to 10 pairs
+CUR   current = base x (1 + (CUR0/2 + CUR1 + 2 CUR2 + 4 CUR3)/16)  1 to 1.47 x base
+DEL   buffer pairs = DEL0 + 2 DEL1 + 4 DEL2 + 8 DEL3               0 to 15 pairs
+===== ============================================================ ================
 
 One CUR step of 1/32 changes the starved delay by at most 3.1 %. DEL must
 bridge a CUR step, and the trim search stops with an error where the whole
@@ -173,3 +174,135 @@ LAUNCH falls the latch output rises at once and D falls about 2 ns after R at
 typ with DEL = 1. The flip-flop samples D within about 1 ns of DCLK rising,
 so the hold margin is about 1 ns at typ. It has not been measured at the fast
 corner with DEL = 0.
+
+7 Layout of the core
+--------------------
+
+The core is drawn by ``layout/comparator_core.tcl``, a Magic script that
+places the kit's MOS generator cells (``sg13g2::sg13_lv_nmos`` and
+``sg13g2::sg13_lv_pmos``) in hand-placed rows and computes straight wires
+between them. ``make layout`` runs it in batch and writes
+``build/layout/comparator_core.gds``. The sizes are those of the schematic
+and sit in variables at the top of the script, with the current source and
+the latch in their own parts of it.
+
+.. image:: comparator_core.png
+
+7.1 Floorplan
+~~~~~~~~~~~~~
+
+The cell has four rows, PMOS rows in an n-well under a VDD rail and NMOS
+rows over or under a VSS rail. Each rail covers a continuous tie strip, an
+n-tap in the well and a p-tap in the substrate. The two chain rows face
+each other across one shared channel, where the switch gates of each stage
+are joined by a straight Metal1 line and every stage output is wired. The
+other rows have a channel on each side, for sources and drains on the rail
+side and for gates on the other. Pins reach Metal3 trunks by straight
+Metal2 stubs, and a Metal4 column joins the trunks of a net that uses more
+than one channel. VDD and VSS are fed by Metal2 columns at the left edge,
+where the ports VDD and VSS are labelled.
+
+The rows contain the devices below.
+
+=============== ==============================================================
+Row             Devices
+=============== ==============================================================
+Chain, PMOS     the PMOS of XSD0 to XSD1, the PMOS of the select gates, the
+                latch PMOS, XILQ, XIOUT, XGEN and XIEN
+Chain, NMOS     the NMOS of the same, each latch NMOS under the PMOS with the
+                same gate
+Source, PMOS    XMPD, XMU0 to XMU4 and dummies, XMPU, XMCLA, XMCLP, XMH1 to
+                XMH4, the PMOS of XII0 to XII2
+Source, NMOS    XMIN, XMND, XMNU and dummies, XMSW, XMCLD, XMCLN, XMK1 to
+                XMK4, the NMOS of XII0 to XII2
+=============== ==============================================================
+
+7.2 Matching
+~~~~~~~~~~~~
+
+The starved chain is one row at a pitch of 3.4 um, every stage in the same
+orientation, with its switch or unstarved device at the left of the slot and
+its starver at the right. XSD0 and XSD1 are its dummy stages. The select
+gates use the free starver slots next to the nodes that they pass (an NMOS
+under each PMOS-starved stage, a PMOS over each NMOS-starved one), so the
+starvers of one polarity all see the same neighbours.
+
+The PMOS mirror is built from units of two fingers that share a drain, 0.15
+by 1 um each. It follows the pattern below, where A is XMPD, B is XMU0, C1 to
+C4 are XMU1 to XMU4 and D is a dummy with its gate on VDD; A1 is the single
+odd finger of XMPD. The NMOS bias pair is built from units of two fingers of
+0.3 by 1 um, N for XMND and U for XMNU (U1 its single finger), with a dummy
+on VSS at each end.
+
+============ ====================================================
+Bank         Pattern, left to right
+============ ====================================================
+PMOS mirror  D A B A B C4 A B A B A1 C2 C3 C1 A B A B A C4 B A B A D
+NMOS bias    D N U N N U1 N U N D
+============ ====================================================
+
+The layout holds 150 generator cells. After parallel fingers are merged and
+the shorted dummies dropped, LVS compares the 123 MOS of the schematic.
+
+7.3 Layout figures
+~~~~~~~~~~~~~~~~~~
+
+The script prints the figures below from its own placement (``make
+layout``). The rules themselves are checked by the kit's KLayout deck in the
+sign-off run.
+
+=================================================== ====================
+Figure                                              Value
+=================================================== ====================
+Cell size                                           109.03 by 33.98 um
+Largest distance from N+ outside a well to a tie    1.60 um
+Least space beside Metal1 wider than 0.3 um         0.410 um (rails)
+Least space beside Metal2 to Metal5 wider than 0.39 0.500 um (power columns)
+=================================================== ====================
+
+7.4 Sign-off
+~~~~~~~~~~~~
+
+``signoff run signoff/comparator_core.toml -j 2`` finds no violation in the
+kit's KLayout deck, matches the 123 devices and 12 ports of the schematic,
+and extracts 475 fF of wiring capacitance (no resistance). The cell's area is
+3705 um2.
+
+The configuration has one row of its own, on the core alone. The bench
+``benches/core_delay.sp`` holds T at 0.5 V through the source resistance on
+3.2 pF of cap_cmim, launches through a kit buffer at the middle code (CUR 8,
+INV 4) and loads the core with the buffer chain at DEL 8 and a flip-flop.
+The delay must let the coarse trim, with its 20 % spare at each end, reach
+the window that DEL leaves in half a period. Taking the starved delay as
+pairs over current, the longest coarse code is 1.786 times the middle one
+and the shortest 0.243 times. With the buffer chain's delay at DEL 0 and 15
+from the same bench, the tightest bounds over the corners are
+(416.7 - 30.3) / (1.786 / 1.2) = 260 ns and
+(416.7 - 1.92) / (0.243 x 1.2) = 1420 ns.
+
+The delays below come from ``signoff run`` on the extracted layout and from
+``signoff sim signoff/comparator_core.toml core_delay --corner CORNER
+--schematic`` on the schematic, which carries no wire loads.
+
+======= ================ ================ =============== ===============
+Corner  Extracted (ns)   Schematic (ns)   DEL 0 (ns)      DEL 15 (ns)
+======= ================ ================ =============== ===============
+typ     1229.6           343.4            1.08            34.58
+slow    2072.8           540.5            1.92            43.85
+fast    886.7            263.8            0.71            30.28
+======= ================ ================ =============== ===============
+
+The row is missed at slow. The drawn chain is 3.6 times slower than its
+schematic at typ, because a stage node carries 2.2 to 2.6 fF of wiring
+against the 0.5 fF that the schematic assumed, and the select nodes, which
+run along the segments that they bypass, carry 4 to 14 fF (C04, M0, M1, C20
+and S). The trim codes of section 5 were found on the schematic with the
+wire-load estimates and do not hold for the extracted core.
+
+7.5 Planted fault
+~~~~~~~~~~~~~~~~~
+
+``tests/faults/swapped_select_enable.patch`` swaps the enables of the
+select gate XTB1 in the layout script, a slip between two neighbouring lines
+of its table. The sign-off run plants it, rebuilds the layout with ``make
+layout`` and finds it by LVS.

@@ -95,13 +95,17 @@ the fault and 0.0006 LSB without, at slow).
 
 The project needs ngspice with its XSPICE code models and d_cosim, Yosys
 (with read_slang built in), Icarus Verilog with its ngspice library
-(ivlng), tclsh with tcltest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the
-`signoff` command, which judges every figure against the specification.
+(ivlng), tclsh with tcltest, Magic (for the drawn comparator core), the IHP
+SG13G2 PDK under `$PDK_ROOT`, and the `signoff` command, which judges every
+figure against the specification. `make picture` also needs the klayout
+Python module of `$PYTHON_EXE`.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the logic, its co-simulation images and the DAC netlist, then runs the main job: one sine run of the converter at the typical corner, with its codes, code error and power |
-| `make test` | what CI runs: builds everything from source, runs the tcltest and Icarus tests, then `signoff run signoff/doudel.toml` whole |
+| `make test` | what CI runs: builds everything from source, runs the tcltest and Icarus tests, then `signoff run` whole on `signoff/doudel.toml` and on the drawn core's `signoff/comparator_core.toml` |
+| `make layout` | draws the comparator core in Magic from `layout/comparator_core.tcl` into `build/layout/` and prints its layout figures (part of `make build`) |
+| `make picture` | renders `doc/comparator_core.png` from the drawn core |
 | `make cosim-check` | the co-simulated control against its transistor netlist, at typ and slow (recorded, outside CI) |
 | `make hold settle weights charge alternate extremes` | recorded block runs outside CI |
 
