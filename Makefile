@@ -95,8 +95,8 @@ test-rtl: build/sar_logic.v
 
 signoff: build
 	@cat signoff/pending
-	signoff run $(CONFIG)
-	signoff run signoff/comparator_core.toml
+	status=0; signoff run $(CONFIG) || status=1; \
+	    signoff run signoff/comparator_core.toml || status=1; exit $$status
 
 # ------------------------------------------------------------------------------
 # Recorded runs outside CI

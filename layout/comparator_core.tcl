@@ -858,7 +858,11 @@ set metal1_space 99
 foreach row $row_order {
     set metal1_space [expr {min($metal1_space, [dict get $rows($row) metal_gap])}]
 }
-set metal2_space [expr {min(abs($vdd_x - $vss_x) - $power_width, -($vdd_x + $power_width / 2.0) - 0.5)}]
+set leftmost 99
+foreach pin $pins {
+    set leftmost [expr {min($leftmost, [lindex $pin 4] - 0.1)}]
+}
+set metal2_space [expr {min(abs($vdd_x - $vss_x) - $power_width, $leftmost - ($vdd_x + $power_width / 2.0))}]
 
 select top cell
 set bbox [select bbox]
@@ -869,7 +873,7 @@ puts "width_um = [format %.2f [expr {[lindex $bbox 2] - [lindex $bbox 0]}]]"
 puts "height_um = [format %.2f [expr {[lindex $bbox 3] - [lindex $bbox 1]}]]"
 puts "latchup_tie_distance_um = [format %.2f $latchup]"
 puts "metal1_wide_space_um = [format %.3f $metal1_space]"
-puts "metal2_wide_space_um = [format %.3f $metal2_space]"
+puts "metal2_to_5_wide_space_um = [format %.3f $metal2_space]"
 
 # ------------------------------------------------------------------------------
 # Output
