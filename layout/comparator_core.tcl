@@ -577,7 +577,6 @@ foreach one $reaching {
 # 0.5 clear of the devices.
 
 set cursor 0.0
-set after_shared 0
 foreach row $row_order {
     set rail [dict get $rows($row) rail]
     set high -99
@@ -624,7 +623,6 @@ foreach row $row_order {
         if {[dict get $rows($row) shared]} {
             dict set rows($row) inner_y [expr {$base + $low - 0.5}]
             set cursor [expr {$base + $low - 0.5 - max($n_inner - 1, 0) * $middle_pitch}]
-            set after_shared 1
             dict set rows($row) base $base
             dict set rows($row) rail_y [expr {$base + $rail_y}]
             dict set rows($row) well [list [expr {$base + $low}] [expr {$base + $tie_low + 0.76}]]
