@@ -246,3 +246,32 @@ wrong with T about 12 mV above the trip point. The earlier run with the
 control as kit transistors, a 2 ns step and the trim code found with T held
 by its source read 0.81 LSB at fast. The cause is not found yet; the row
 stands in ``signoff/pending``.
+
+19 Drawn chain slower than its schematic
+========================================
+
+The first drawing of the comparator core had a routing channel on each side
+of every row and the select gates in a row of their own. Its chain nodes
+carried 3 to 5 fF of wiring and the select nodes 20 to 38 fF, so the core's
+delay at the middle code and T = 0.5 V was 2328 ns at typ against 343 ns on
+the schematic with its 0.5 fF estimates. One channel shared by the two chain
+rows, the select gates in the free starver slots and the latch at the end of
+the chain brought it to 1230 ns at typ, 2073 ns at slow and 887 ns at fast
+(``signoff run signoff/comparator_core.toml``, extracted). The chain nodes
+still carry 2.0 to 2.9 fF and the select nodes 4 to 14 fF (C04 3.8, M0 9.5,
+M1 13.9, C20 5.5, S 9.0 fF), so the trim cannot bring the extracted core to
+half a clock period. The row core_delay misses at slow and the converter
+still runs the core's schematic. A denser chain with folded segments, or a
+chain re-sized for the measured wiring, is open.
+
+20 Layout rules met while drawing the core
+==========================================
+
+The generator's gate contacts on top of a 0.15 um diffusion and its
+full-width gate contact metal on w = 0.15 um, l = 1 um devices broke rule
+M1.b. Every device is now generated with its gate contacts at the bottom and
+placed upside down where they are needed at the top, with ``polycov 50``.
+LVS then found NBDN joined to M0, M1 and S, because the via pads of the bias
+gates overlapped the select-gate wires. NBUP and NBDN now run on the
+outermost tracks, with an empty track or LAUNCH between them and the stage
+nodes.

@@ -372,13 +372,31 @@ proc trim::trial {code level} {
     variable history
     set levels [lmap offset $history {expr {$level + $offset}}]
     set found [decisions $code [concat $levels [list $level]] 60e-9]
-    foreach offset $history value $levels decision [lrange $found 0 end-1] {
-        set expected [expr {$offset > 0 ? 1 : 0}]
-        if {$decision != $expected} {
-            error "code $code decided $decision at T near [format %.4f $value] V in the history of a trial at $level V"
+    return [judge $code $level $history $levels $found]
+}
+
+# Answer of a trial from its decisions. A code far from the trip point
+# decides its history launches alike, 1 when its trip lies below the lower
+# one and 0 when it lies above the upper one; the answer then follows from
+# monotony and must agree with the trial's own decision. Any other pattern
+# fails.
+proc trim::judge {code level history levels found} {
+    set answer [lindex $found end]
+    set decided [lrange $found 0 end-1]
+    set expected [lmap offset $history {expr {$offset > 0 ? 1 : 0}}]
+    if {$decided eq $expected} {
+        return $answer
+    }
+    foreach value {0 1} {
+        if {[lsearch -all -inline -not -exact $decided $value] eq {} && $answer == $value} {
+            return $answer
         }
     }
-    return [lindex $found end]
+    foreach value $levels decision $decided want $expected {
+        if {$decision != $want} {
+            error "code $code decided $decision at T near [format %.4f $value] V in the history of a trial at $level V, and $answer at $level V"
+        }
+    }
 }
 
 # Trial of one field's index in its order, with a cache shared by the search.

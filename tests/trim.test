@@ -155,6 +155,30 @@ test trip-garbled {fails on an answer that is not 0 or 1} -body {
 } -returnCodes error -match glob -result {trial at 0.5 V answered 'x', not 0 or 1}
 
 # ------------------------------------------------------------------------------
+# Trial answers
+# ------------------------------------------------------------------------------
+
+test judge-cadence {a history that alternates gives the trial's decision} -body {
+    lmap answer {0 1} {trim::judge {} 0.5 {0.25 -0.25} {0.75 0.25} [list 1 0 $answer]}
+} -result {0 1}
+
+test judge-fast {a code that decides 1 at the lower history is 1} -body {
+    trim::judge {} 0.5 {0.25 -0.25} {0.75 0.25} {1 1 1}
+} -result 1
+
+test judge-slow {a code that decides 0 at the upper history is 0} -body {
+    trim::judge {} 0.5 {0.25 -0.25} {0.75 0.25} {0 0 0}
+} -result 0
+
+test judge-non-monotone {a trial against a history decided alike fails} -body {
+    trim::judge {} 0.5 {0.25 -0.25} {0.75 0.25} {1 1 0}
+} -returnCodes error -match glob -result {code * decided 1 at T near 0.2500 V in the history of a trial at 0.5 V, and 0 at 0.5 V}
+
+test judge-inverted {a history decided the wrong way round fails} -body {
+    trim::judge {} 0.5 {0.25 -0.25} {0.75 0.25} {0 1 1}
+} -returnCodes error -match glob -result {code * decided 0 at T near 0.7500 V in the history*}
+
+# ------------------------------------------------------------------------------
 # Schedule
 # ------------------------------------------------------------------------------
 
