@@ -34,13 +34,13 @@ set delays [lmap a $lower b $upper {expr {0.5 * ($a + $b)}}]
 # Stage k moves a fixed charge with its starver current I_k, so a change dI_k
 # moves the decision by tau_k dI_k / I_k. Each noise deck holds the stages of
 # one polarity in mid-transition and sums these terms into a delay jitter,
-# which the slope refers to T. The bias network (XMIN, the PMOS mirror, the
-# NBDN diode, the NBUP mirror and diode) acts over the whole decision, half a
-# clock period, so its band ends at fclk. A stage's own devices act only
-# during its delay tau_k, so theirs ends at 1/(2 tau_k). The first stage's
-# time includes the start of the bias lines and the last one's the latch,
-# which overstates their weight. The latch's own devices, the buffer chain
-# and the flip-flop are left out: T does not move their edges.
+# which the slope refers to T. The bias network (XMIN with its bias and XMGM,
+# the PMOS mirror, the NBDN diode, the NBUP mirror and diode) acts over the
+# whole decision, half a clock period, so its band ends at fclk. A stage's
+# own devices act only during its delay tau_k, so theirs ends at 1/(2 tau_k).
+# The first stage's time includes the start of the bias lines and the last
+# one's the latch, which overstates their weight. The latch's own devices,
+# the buffer chain and the flip-flop are left out: T does not move their edges.
 
 set runs   [dict create]
 set linear 0.0

@@ -11,9 +11,9 @@
 * The starver sits next to the output, so the node between it and the switch
 * can only leak to VSS while idle and the first launch sees no charge sharing.
 .subckt comparator_core_nstage IN OUT NBDN VDD VSS
-XMP     OUT  IN    VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ unstarved reset pull-up
-XMN     X    IN    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum switch, rail side
-XMS     OUT  NBDN  X    VSS  sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ starver, one finger of the NBDN diode
+XMP     OUT  IN    VDD  VDD  sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ unstarved reset pull-up, long to load the stage before
+XMN     X    IN    VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ switch, rail side, long to load the stage before
+XMS     OUT  NBDN  X    VSS  sg13_lv_nmos w=0.3u  l=2u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ starver, one finger of the NBDN diode
 XCW     OUT  VSS   cparasitic c=0.5f                                                                     $ wire, about 10 um of Metal1
 .ends comparator_core_nstage
 
@@ -21,9 +21,9 @@ XCW     OUT  VSS   cparasitic c=0.5f                                            
 * Starved stage, output rising at launch
 * ------------------------------------------------------------------------------
 .subckt comparator_core_pstage IN OUT NBUP VDD VSS
-XMP     Y    IN    VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ switch, rail side
-XMS     OUT  NBUP  Y    VDD  sg13_lv_pmos w=0.3u  l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ starver, one finger of the NBUP diode
-XMN     OUT  IN    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unstarved reset pull-down
+XMP     Y    IN    VDD  VDD  sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ switch, rail side, long to load the stage before
+XMS     OUT  NBUP  Y    VDD  sg13_lv_pmos w=0.3u  l=2u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ starver, one finger of the NBUP diode
+XMN     OUT  IN    VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ unstarved reset pull-down, long to load the stage before
 XCW     OUT  VSS   cparasitic c=0.5f                                                                     $ wire, about 10 um of Metal1
 .ends comparator_core_pstage
 
@@ -54,9 +54,18 @@ XMP     A    ENB   Y    VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.05
 .subckt comparator_core T LAUNCH CUR0 CUR1 CUR2 CUR3 INV0 INV1 INV2 OUT VDD VSS
 
 * Voltage-controlled current source
-* MIN is the only device on T. Its drain is cut from the mirror and held at VSS
-* between decisions, so it draws nothing and every launch starts alike.
-XMIN    ND    T     VSS   VSS  sg13_lv_nmos w=0.15u l=6u    ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ 0.9 um2 of gate, strong inversion at 0.5 V (gm/Id 6.2 at 409 nA)
+* MIN, a PMOS follower in its own well, is the only device on T. Between
+* decisions F is held at VSS, so the channel of MIN never sees more than about
+* 0.35 V and its gate current stays near 15 pA at fast. The thresholds of MIN
+* and the thick-oxide GM track, so the current at 0.5 V moves by about 20 %
+* across the corners. KS lifts F to about VDD - Vtn at launch and lets go once
+* the first stage has switched, because XMFB alone would take about 100 ns.
+XMIN    VSS   T     F     F    sg13_lv_pmos w=4u    l=0.5u  ng=1  as=1.360p ad=1.360p ps=8.68u  pd=8.68u   $ 2 um2 on T, weak inversion at 220 nA
+XMFS    FS    ENB   VDD   VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ follower switch
+XMFB    F     VSS   FS    VDD  sg13_lv_pmos w=0.15u l=20u   ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ follower bias, 220 nA at typ
+XMKS    FS    C01   F     VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ kick, on until C01 falls
+XMCLF   F     ENB   VSS   VSS  sg13_lv_nmos w=0.15u l=1u    ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ follower clamp, long so that F falls gently
+XMGM    ND    F     VSS   VSS  sg13_hv_nmos w=0.75u l=5u    ng=1  as=0.255p ad=0.255p ps=2.18u  pd=2.18u   $ thick oxide, 365 nA at typ with T = 0.5 V
 XMSW    NA    EN    ND    VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ cut switch, Vds a few mV
 XMCLD   ND    ENB   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ input drain clamp
 XMPD    NA    NA    VDD   VDD  sg13_lv_pmos w=2.85u l=1u    ng=19 as=0.510p ad=0.510p ps=9.80u  pd=9.80u   $ input diode, 19 unit fingers, so the base mirrors 16/19
@@ -78,11 +87,11 @@ XMH2    U2    CUR1  VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1  as=0.051p ad=0
 XMH3    U3    CUR2  VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ minimum
 XMH4    U4    CUR3  VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ minimum
 
-* NMOS bias, and the PMOS bias mirrored from it at half the current
-XMND    NBDN  NBDN  VSS   VSS  sg13_lv_nmos w=3u    l=1u    ng=10 as=0.612p ad=0.510p ps=7.68u  pd=6.40u   $ ten starver fingers
+* NMOS bias, and the PMOS bias mirrored from it at 3/5 of the current
+XMND    NBDN  NBDN  VSS   VSS  sg13_lv_nmos w=1.5u  l=2u    ng=5  as=0.306p ad=0.306p ps=3.84u  pd=3.84u   $ five starver fingers
 XMCLN   NBDN  ENB   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ bias clamp
-XMNU    NBUP  NBDN  VSS   VSS  sg13_lv_nmos w=1.5u  l=1u    ng=5  as=0.306p ad=0.306p ps=3.84u  pd=3.84u   $ five fingers, half of XMND
-XMPU    NBUP  NBUP  VDD   VDD  sg13_lv_pmos w=1.5u  l=1u    ng=5  as=0.306p ad=0.306p ps=3.84u  pd=3.84u   $ five starver fingers
+XMNU    NBUP  NBDN  VSS   VSS  sg13_lv_nmos w=0.9u  l=2u    ng=3  as=0.204p ad=0.204p ps=2.56u  pd=2.56u   $ three fingers, 3/5 of XMND
+XMPU    NBUP  NBUP  VDD   VDD  sg13_lv_pmos w=0.9u  l=2u    ng=3  as=0.204p ad=0.204p ps=2.56u  pd=2.56u   $ three starver fingers
 XMCLP   NBUP  EN    VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ bias clamp
 XCWA    NA    VSS   cparasitic c=2f                                                                        $ mirror gate line, about 40 um
 XCWN    NBDN  VSS   cparasitic c=3f                                                                        $ bias line along the chain, about 60 um

@@ -11,7 +11,7 @@ namespace eval noise {
 
     # Bias network groups
     variable groups {
-        xmin   {xmin xmsw xmcld}
+        xmin   {xmin xmfs xmfb xmks xmclf xmgm xmsw xmcld}
         mirror {xmpd xmcla xmu0 xmu1 xmu2 xmu3 xmu4 xmk1 xmk2 xmk3 xmk4 xmh1 xmh2 xmh3 xmh4}
         nbdn   {xmnd xmcln}
         nbup   {xmnu xmpu xmclp}
