@@ -18,7 +18,7 @@ together by ``spice/comparator.spice``:
 - comparator_core: a voltage-controlled current source (VCCS) whose single
   input transistor sits on T, a current-starved inverter chain of INV-coded
   length biased from it, and a static latch that ends the chain and cuts the
-  VCCS (123 MOS, budget 150).
+  VCCS (128 MOS, budget 150).
 - buffer_chain: a DEL-coded number of buffer pairs after the latch, the fine
   trim (104 MOS).
 - decision_ff: a master-slave flip-flop that samples the delayed edge on the
@@ -60,15 +60,17 @@ VDD, VSS     supply    1.08 to 1.32 V
 3 Structure and sizes
 ---------------------
 
-The input transistor MIN (NMOS, 0.15 um by 6 um, 0.9 um2 of gate) is the only
-device on T, so the nonlinear gate charge that enters the conversion is that
-of one small gate. Its drain reaches the PMOS input diode (19 fingers of
-0.15 um by 1 um) through a cut switch. The diode is mirrored into a base of
-16 fingers and four CUR units of 0.5, 1, 2 and 4 fingers, summed into the
-NMOS bias diode NBDN (10 fingers of 0.3 um by 1 um). NBDN is mirrored at half
-the current into the PMOS bias diode NBUP (5 fingers). Every starver is one
-finger of its bias diode. A deselected CUR unit has its drain pulled to VDD,
-so no node floats.
+The input transistor MIN (lv PMOS, 4 um by 0.5 um, 2 um2 of gate) is the only
+device on T. It is a source follower in its own well, biased by XMFB (0.15 um
+by 20 um, about 220 nA at typ), and its source F drives the gate of the
+thick-oxide transconductor GM (hv NMOS, 0.75 um by 5 um). The drain of GM
+reaches the PMOS input diode (19 fingers of 0.15 um by 1 um) through a cut
+switch. The diode is mirrored into a base of 16 fingers and four CUR units of
+0.5, 1, 2 and 4 fingers, summed into the NMOS bias diode NBDN (5 fingers of
+0.3 um by 2 um). NBDN is mirrored at 3/5 of its current into the PMOS bias
+diode NBUP (3 fingers), so every starver, one finger of its bias diode,
+carries 1/5 of the NBDN current. A deselected CUR unit has its drain pulled
+to VDD, so no node floats. Section 4 gives the reasons for the input stage.
 
 The starved stages alternate. An NMOS-starved stage has a falling output at
 launch and resets through an unstarved PMOS, a PMOS-starved stage the
@@ -78,19 +80,110 @@ advanced CMOS technologies, section 3.4.4, Fig. 3.22). The chain has a dummy
 stage at each end.
 
 The latch is set by the chain end S and cleared while LAUNCH is low. The VCCS
-runs only while LAUNCH is high and the latch is clear. While it is cut, the
+runs only while LAUNCH is high and the latch is clear. While it is cut, F, the
 input drain and NBDN are clamped to VSS and the mirror gate and NBUP to VDD,
 so each launch starts from the same state, whatever the idle time before it.
+At launch the kick device KS lifts F to about VDD - Vtn until the first stage
+has switched, because XMFB alone takes about 100 ns to bring F up.
 
 A buffer pair is a long-channel inverter (0.3 um and 0.15 um wide, 5 um long)
 and a minimum inverter that restores the edge. Each DEL segment has a
 transmission-gate bypass. The flip-flop has a slow output stage (0.5 um long)
 so that DEC outlasts the hold time of the registers clocked by the same edge.
 
-Every node of the chain carries an estimated wire load (0.5 fF a stage, 2 to
-3 fF on the bias lines), and every MOS gives its junction areas.
+The input devices of every starved stage are 0.5 um long, so each stage loads
+the one before with about 2 fF of gate and the starvers can carry twice the
+current for the same delay. Every node of the chain carries an estimated wire
+load (0.5 fF a stage, 2 to 3 fF on the bias lines), and every MOS gives its
+junction areas.
 
-4 Trim
+4 Input stage
+-------------
+
+The input stage must hold three lines of the SNDR budget at once. Its gate
+current droops T during the 8.3 us of a conversion (0.1 LSB or 98 uV, about
+38 pA on the 3.2 pF top plate, of which the switch and DAC already take 26 uV
+at fast), its
+gate charge adds to the charge on T (0.15 LSB rms) and to the 48 fF line, and
+its own noise and gain set the comparator noise (0.30 LSB). The thin-oxide
+NMOS of the first cut (0.15 um by 6 um on T) drooped T by 1.27 LSB at fast.
+
+The gate currents of the kit's devices at the fast corner (ff, 70 C, 1.32 V)
+are given in the table below, per um2 of a 1 um by 1 um device.
+
+============================================ ========= ========= ========= =========
+Device and bias                              T 0.25 V  T 0.5 V   T 0.75 V  T 1.0 V
+============================================ ========= ========= ========= =========
+lv NMOS, source, drain and bulk at VSS       2.0 pA    32 pA     209 pA    926 pA
+lv PMOS, source, drain and well at VDD       179 pA    64 pA     17 pA     2.5 pA
+lv PMOS, source, drain and well at VSS       0.9 pA    1.8 pA    3.4 pA    5.9 pA
+hv NMOS or PMOS                              < 1 fA    < 1 fA    < 1 fA    < 1 fA
+============================================ ========= ========= ========= =========
+
+A PMOS common-source input with its source at VDD does not serve. It leaks
+179 pA/um2 at T = 0.25 V and fast, its current at T = 0.5 V (0.15 um by 6 um)
+moves from 40 nA at slow to 382 nA at fast, 9.6 times, against the 4.6 times
+of the coarse trim range, and its current falls as T rises, which would
+invert the decision. A thick-oxide NMOS on T does not leak, but at T = 0.5 V
+it sits in weak inversion and its current moves 123 times across the
+corners.
+
+The input is therefore a source follower. MIN, a thin-oxide PMOS in its own
+well, has its gate on T and its source and well on F. Between decisions F is
+held at VSS, so MIN is in depletion and leaks at most 6 pA/um2. During a
+decision F sits about 0.32 V above T and MIN leaks 1 to 4 pA for its 2 um2.
+F drives GM, a thick-oxide NMOS whose gate current is negligible. The lv PMOS
+and hv NMOS thresholds move together across the corners, so the current of
+GM at T = 0.5 V stays between 320 and 375 nA (the first-cut input moved from
+229 to 599 nA), and its gm/Id referred to T is 6.8 to 7.4 per volt (4.6 to
+8.4 before). The area of MIN is set by the charge on T: a depleted PMOS gate
+rises from 3.1 to 9.8 fF/um2 over 0 to 1 V, so 2 um2 adds about 2 fF to the
+mean capacitance on T and keeps the residual inside its line. GM and the
+follower bias are not on T and can be as large as the settling of F allows.
+
+The noise referred to T is the relative current noise of every device after
+the input, divided by the gm/Id of the input stage. A starved stage adds a
+jitter that falls with the square root of its current over its gm/Id, so the
+starvers carry twice the first cut's current, with longer input devices to
+keep the delay, and the bias diodes and starvers are 2 um long. The PMOS
+mirror keeps its 1 um fingers, because its gate starts each decision at VDD
+and a larger gate would lengthen the first stage.
+
+The figures of the input stage are given in the table below. They were
+measured on the schematic with ``signoff sim signoff/doudel.toml BENCH
+--corner C``.
+
+=================================== ============ ============ ========== ===========================
+Figure                              First cut    This core    Budget     Bench, corner
+=================================== ============ ============ ========== ===========================
+Droop over 8.3 us, worst case       1.27 LSB     0.067 LSB    0.1 LSB    hold, fast
+Droop over 8.3 us, worst case       1.27 LSB     0.068 LSB    0.1 LSB    hold, fast, vdd = 1.08 V
+Residual charge on T                0.090 LSB    0.106 LSB    0.15 LSB   charge, typ
+Mean capacitance of the core on T   9.3 fF       11.3 fF                 charge, typ
+Input-referred noise                0.645 LSB    0.560 LSB    0.30 LSB   noise, typ
+Input-referred noise                0.721 LSB    0.540 LSB    0.30 LSB   noise, fast
+Comparator power                    1.05 uW      1.17 uW      2.0 uW     trim deck at typ, see text
+=================================== ============ ============ ========== ===========================
+
+With the comparator the droop is -64.9 uV at T = 0.75 V, of which the switch
+and DAC take -25.8 uV, so MIN leaks about 15 pA. The first-cycle rows of the
+hold bench are unchanged (0.46 LSB at 0.028 and 0.972 V, 1.0 LSB at the
+rails), because they come from the switch. The power figure comes from the
+trial deck of the trim bench at typ with the comparator (core, buffer chain
+and flip-flop) on its own supply. The charge it draws during the launch at
+T = 0.5 V, times VDD, ten launches a conversion and 100 kS/s, is the
+power. The same deck gives 1.05 uW for the first-cut core at its code, close
+to the 1.08 uW that the sine bench gave for it. The follower bias adds its 220 nA to
+every launch, whatever T.
+
+The noise line is not met. What remains is the relative current noise of the
+PMOS mirror, the starvers and both bias diodes, divided by an effective
+gain of about 6 per volt (2.39 ns/mV over 401 ns of delay at fast). GM sits in
+moderate inversion at F = T + 0.32 V, so the input stage cannot give much
+more, and halving the rest would take about four times the area and the
+current of the mirror, whose gate must slew from VDD at every launch.
+
+5 Trim
 ------
 
 The trim codes set the delay as in the table below. The starved delay scales
@@ -109,6 +202,13 @@ One CUR step of 1/32 changes the starved delay by at most 3.1 %. DEL must
 bridge a CUR step, and the trim search stops with an error where the whole
 DEL range does not reach the next CUR step.
 
+The spare of the coarse range is read from the nominal delays of
+``tcl/trim.tcl`` (90 ns plus 51 ns a pair, scaled by the inverse of the CUR
+current), which hold at each corner up to one common factor. At the long end
+it is the starved delay of INV 7 and CUR 0 over that of the found code, less
+one, and at the short end one less the starved delay of INV 0 and CUR 15 over
+that of the found code. Each must be at least 20 %.
+
 The trim search (``tcl/trim.tcl``, ``trim::search``) takes one field at a
 time, because each field alone is monotone in delay at every corner while no
 single order of all 2048 codes is. It first bisects INV at the fastest CUR
@@ -120,52 +220,57 @@ samples the trial level onto the DAC array through the 1 kOhm source, and
 after SMP falls T floats while dac_driver steps bits 9 and 8 to place it
 about 0.25 V above and below the trial level for two history launches, which
 must decide 1 and 0, and then back at the trial level for the trial launch.
-SMP, LAUNCH, DCLK and the DAC bits come through kit buffers. The input
-device's channel charge at launch therefore stays on T, as in the converter,
-and lowers the trip point by about 0.3 mV against T held by the source. A
-search takes 12 to 14 trials and 200 to 240 s of CPU. It stops with an error when a run fails, when DEC is neither low
+SMP, LAUNCH, DCLK and the DAC bits come through kit buffers. The charge that
+the input follower takes from T at launch therefore stays on T, as in the
+converter. A search takes 14 or 15 trials and 210 to 470 s of CPU, the larger
+figures with every core busy. It stops with an error when a run fails, when DEC is neither low
 nor high, when a history launch decides wrongly, when a field does not
 switch between its ends or when DEL does not reach the next CUR step.
 
-5 Figures
+6 Figures
 ---------
 
-The figures below were measured on the schematic (sg13_lv, estimated wire
-loads) in the CI run of the README (section 2), ``signoff run
-signoff/doudel.toml``, which runs the trim bench at each corner and its five
-mismatch samples at typ. The trim codes are written as CUR, INV, DEL.
+The figures below were measured on the schematic (sg13_lv and sg13_hv,
+estimated wire loads), each bench at one corner with ``signoff sim
+signoff/doudel.toml BENCH --corner C``. The trim codes are written as CUR,
+INV, DEL, and the spare is that of the coarse range at its long and short
+ends (section 5).
 
-=============================== =================== =========================================
-Figure                          Value               Bench
-=============================== =================== =========================================
-Trip-point error after trim     0.85 mV, 15, 5, 1   trim, typ
-Trip-point error after trim     0.07 mV, 15, 2, 0   trim, slow
-Trip-point error after trim     0.85 mV, 10, 7, 1   trim, fast
-Untrimmed error, middle code    17.6, 84.1, 42.0 mV trim, typ, slow, fast
-Trip-point error, mismatch      0.15 to 0.54 mV     trim, typ, five samples
-Untrimmed error, mismatch       4.0 to 35.9 mV      trim, typ, five samples
-Input-referred noise (.noise)   0.645, 0.721 LSB    noise, typ and fast (slow stopped)
-=============================== =================== =========================================
+=============================== =========================== ==================
+Figure                          Value                       Bench
+=============================== =========================== ==================
+Trip-point error after trim     0.07 mV, 8, 3, 0            trim, typ
+Trip-point error after trim     0.54 mV, 12, 3, 1           trim, slow
+Trip-point error after trim     0.38 mV, 13, 3, 5           trim, fast
+Coarse spare, long and short    117 and 53 %                trim, typ
+Coarse spare, long and short    139 and 48 %                trim, slow
+Coarse spare, long and short    145 and 47 %                trim, fast
+Untrimmed error, middle code    66.3, 74.8, 92.1 mV         trim, typ, slow, fast
+Input-referred noise (.noise)   0.560, 0.540 LSB            noise, typ and fast
+=============================== =========================== ==================
 
-A trim search took 12 to 14 trials and 206 to 272 s of CPU with every core
-busy. The mismatch samples chose CUR from 2 to 15, INV from 3 to 5 and DEL
-from 2 to 4.
+Every corner trims at INV 3, because the input current moves little across
+the corners. The middle code (8, 4, 8) is one INV step slower than the trimmed
+codes, which makes the untrimmed error larger than the first cut's (17.6, 84.1
+and 42.0 mV). The mismatch samples of the trim bench have not been run on
+this core.
 
 The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis. The bench finds the corner's trim code, measures the delay
 slope from two launches, holds the stages of each polarity in
 mid-transition, and refers the noise of every device to T through the
-delay: the bias network (input device, both mirrors, NBUP and NBDN)
+delay: the bias network (input stage, both mirrors, NBUP and NBDN)
 integrated from 10 Hz to fclk, each starved stage's own devices up to
 1/(2 tau) of its own delay. The latch, the buffer chain and the flip-flop are
-left out, because T does not move their edges. At typ the starved stages
-give 0.451 LSB, the PMOS mirror into NBDN 0.369, NBUP 0.195, NBDN 0.173 and
-the input device 0.095 LSB, 0.645 LSB in all with a flicker share of 31 %.
-The stretch line of the specification is 0.3 LSB, which is not met. At slow
-the bench stopped: its lower slope launch at vtrim did not reach the latch
-before LAUNCH fell.
+left out, because T does not move their edges. At fast the PMOS mirror into
+NBDN gives 0.350 LSB, the starved stages 0.315, NBUP 0.173, NBDN 0.147 and
+the input stage 0.135 (MIN 0.085, its bias 0.026, GM with its switch 0.101),
+0.540 LSB in all with a flicker share of 31 % and a slope of 2.39 ns/mV. At
+typ the mirror gives 0.367, the stages 0.327, NBUP 0.175, NBDN 0.155 and the
+input stage 0.132 LSB, 0.560 LSB in all with a flicker share of 33 %. The
+stretch line of the specification is 0.3 LSB, which is not met.
 
-6 Notes
+7 Notes
 -------
 
 The latch stops S near the inverter threshold once the VCCS is cut, so when
