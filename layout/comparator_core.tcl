@@ -10,40 +10,46 @@
 # ------------------------------------------------------------------------------
 
 # Starved chain
-set size(switch_p)    {0.3  0.13 1}
-set size(switch_n)    {0.15 0.13 1}
-set size(starver)     {0.3  1    1}
+set size(switch_p)        {0.3  0.5  1}
+set size(switch_n)        {0.15 0.5  1}
+set size(starver)         {0.3  2    1}
+
+# Follower and transconductor
+set size(follower)        {4    0.5  1}
+set size(follower_switch) {0.3  0.13 1}
+set size(follower_bias)   {0.15 20   1}
+set size(kick)            {0.3  0.13 1}
+set size(follower_clamp)  {0.15 1    1}
+set size(transconductor)  {0.75 5    1}
 
 # Voltage-controlled current source
-set input(kind)       n
-set input(size)       {0.15 6 1}
-set size(cut)         {0.3  0.13 1}
-set size(clamp)       {0.15 0.13 1}
-set size(mirror)      {0.15 1}
-set size(half_unit)   {0.15 2    1}
-set size(bias_n)      {0.3  1}
-set size(bias_p)      {0.3  1    5}
-set size(unit_switch) {0.3  0.13 1}
-set size(unit_hold)   {0.15 0.13 1}
+set size(cut)             {0.3  0.13 1}
+set size(clamp)           {0.15 0.13 1}
+set size(mirror)          {0.15 1}
+set size(half_unit)       {0.15 2    1}
+set size(bias_n)          {0.3  2}
+set size(bias_p)          {0.3  2    3}
+set size(unit_switch)     {0.3  0.13 1}
+set size(unit_hold)       {0.15 0.13 1}
 
 # Select gates
-set size(tgate)       {0.15 0.13 1}
-set size(inv_p)       {0.3  0.13 1}
-set size(inv_n)       {0.15 0.13 1}
+set size(tgate)           {0.15 0.13 1}
+set size(inv_p)           {0.3  0.13 1}
+set size(inv_n)           {0.15 0.13 1}
 
 # Latch
-set size(latch_p)     {0.6  0.13 1}
-set size(latch_set)   {0.15 0.13 1}
-set size(latch_n)     {0.3  0.13 1}
-set size(nand_p)      {0.3  0.13 1}
-set size(nand_n)      {0.3  0.13 1}
+set size(latch_p)         {0.6  0.13 1}
+set size(latch_set)       {0.15 0.13 1}
+set size(latch_n)         {0.3  0.13 1}
+set size(nand_p)          {0.3  0.13 1}
+set size(nand_n)          {0.3  0.13 1}
 
 # ------------------------------------------------------------------------------
 # Floorplan constants
 # ------------------------------------------------------------------------------
 
-set stage_pitch   3.4
-set starver_shift 1.3
+set switch_gap    0.49
+set stage_gap     0.42
 set jog           0.35
 set device_gap    0.4
 set section_gap   2.0
@@ -138,8 +144,11 @@ proc cell {kind w l nf gate_at} {
         set cells($key) $c
         return $c
     }
-    set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    set diffusion [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    switch $kind {
+        n  {set type sg13_lv_nmos; set diffusion ndiff}
+        p  {set type sg13_lv_pmos; set diffusion pdiff}
+        hn {set type sg13_hv_nmos; set diffusion hvndiff}
+    }
 
     # Short gate contacts keep the contact metal clear of the narrow diffusion
     set name [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf guard 0 \
@@ -221,10 +230,11 @@ proc origin_x {c x} {
 
 # The chain's rows share one channel between them, reached by Metal1 gate
 # stubs from both sides. The rows below have a channel each side.
-proc row {name kind rail outer inner shared} {
+proc row {name kind rail outer inner shared {tie ""}} {
     global rows row_order
+    if {$tie eq ""} {set tie [expr {$kind eq "n" ? "VSS" : "VDD"}]}
     set rows($name) [dict create kind $kind rail $rail outer $outer inner $inner \
-        shared $shared devices {}]
+        shared $shared tie $tie devices {}]
     lappend row_order $name
 }
 
@@ -233,8 +243,9 @@ row chain_p p top    "chain_p outer" "chain middle"  1
 row chain_n n bottom "chain_n outer" "chain middle"  1
 row vccs_p  p top    "vccs_p outer"  "vccs_p inner"  0
 row vccs_n  n top    "vccs_n outer"  "vccs_n inner"  0
+row input   p top    "input outer"   "input inner"   0 F
 set channel_order {{chain_p outer} {chain middle} {chain_n outer} {vccs_p outer} {vccs_p inner}
-    {vccs_n outer} {vccs_n inner}}
+    {vccs_n outer} {vccs_n inner} {input outer} {input inner}}
 
 # ==============================================================================
 # Starved chain
@@ -269,10 +280,15 @@ set stages {
     XSD1 n S      D1
 }
 
+set switch_width [width_of chain_p [mos probe p $size(switch_p) VDD {VDD VDD}]]
+set starver_width [width_of chain_n [mos probe n $size(starver) NBDN {VSS VSS}]]
+set starver_shift [snap [expr {$switch_width + $switch_gap}]]
+set stage_pitch [snap [expr {$starver_shift + $starver_width + $stage_gap}]]
+
 set slot 0
 foreach {stage polarity in out} $stages {
     set x [expr {$slot * $stage_pitch}]
-    set centre [expr {$x + 0.435}]
+    set centre [expr {$x + $switch_width / 2.0}]
     set inner $stage.node
     if {$polarity eq "p"} {
         place_centre chain_p $centre [mos $stage.MP p $size(switch_p) $in [list VDD $inner]]
@@ -335,26 +351,30 @@ foreach unit $mirror_pattern {
     }
 }
 lappend vccs_p [mos XMPU p $size(bias_p) NBUP {VDD NBUP}]
+lappend vccs_p [mos XMFS p $size(follower_switch) ENB {VDD FS}]
+lappend vccs_p [mos XMFB p $size(follower_bias) VSS {FS F}]
 lappend vccs_p [mos XMCLA p $size(clamp) EN {VDD NA}]
 lappend vccs_p [mos XMCLP p $size(clamp) EN {VDD NBUP}]
 foreach k {1 2 3 4} {
     lappend vccs_p [mos XMH$k p $size(unit_hold) CUR[expr {$k - 1}] [list VDD U$k]]
 }
 
-# NBDN diode (N) and its half-current copy into NBUP (U), five fingers of U
+# NBDN diode (N) and its 3/5 copy into NBUP (U)
 lassign $size(bias_n) bias_w bias_l
 set bias_pair [list $bias_w $bias_l 2]
 set bias_single [list $bias_w $bias_l 1]
-set bias_pattern {D N U N N U1 N U N D}
+set bias_pattern {D N U N1 U1 N D}
 
 set vccs_n {}
-lappend vccs_n [mos XMIN $input(kind) $input(size) T {VSS ND}]
+lappend vccs_n [mos XMKS n $size(kick) C01 {FS F}]
+lappend vccs_n [mos XMCLF n $size(follower_clamp) ENB {VSS F}]
 set count 0
 foreach unit $bias_pattern {
     incr count
     switch $unit {
         D  {lappend vccs_n [dummy XMDN$count n $bias_pair]}
         N  {lappend vccs_n [mos XMND.$count n $bias_pair NBDN {VSS NBDN}]}
+        N1 {lappend vccs_n [mos XMND.$count n $bias_single NBDN {VSS NBDN}]}
         U  {lappend vccs_n [mos XMNU.$count n $bias_pair NBDN {VSS NBUP}]}
         U1 {lappend vccs_n [mos XMNU.$count n $bias_single NBDN {VSS NBUP}]}
     }
@@ -373,7 +393,14 @@ foreach {gate a y} {XII0 INV0 INVB0 XII1 INV1 INVB1 XII2 INV2 INVB2} {
 }
 
 pack vccs_p 0 $vccs_p
-pack vccs_n 0 $vccs_n
+set vccs_end [pack vccs_n 0 $vccs_n]
+
+# The thick-oxide marker grows around GM, so it keeps a wider gap from the
+# thin devices.
+place vccs_n [expr {$vccs_end + $section_gap}] [mos XMGM hn $size(transconductor) F {VSS ND}]
+
+# Follower in its own well, tied to F
+place input 0 [mos XMIN p $size(follower) T {VSS F}]
 
 # ==============================================================================
 # Latch
@@ -412,8 +439,7 @@ foreach pair $latch {
 set pins {}
 set device_count 0
 foreach row $row_order {
-    set kind [dict get $rows($row) kind]
-    set rail [expr {$kind eq "n" ? "VSS" : "VDD"}]
+    set rail [dict get $rows($row) tie]
     set shared [dict get $rows($row) shared]
     foreach entry [dict get $rows($row) devices] {
         lassign $entry x device
@@ -423,6 +449,9 @@ foreach row $row_order {
             set px [expr {$ox + $cx}]
             if {$net eq $rail} {
                 lappend pins [list rail $row {} $net $px]
+                if {$net ni {VDD VSS}} {
+                    lappend pins [list sd $row [dict get $rows($row) outer] $net $px]
+                }
             } elseif {$net in [dict get $device inward]} {
                 lappend pins [list sd $row [dict get $rows($row) inner] $net $px]
             } else {
@@ -671,7 +700,7 @@ load comparator_core
 
 foreach row $row_order {
     set kind [dict get $rows($row) kind]
-    set rail [expr {$kind eq "n" ? "VSS" : "VDD"}]
+    set rail [dict get $rows($row) tie]
     set base [dict get $rows($row) base]
     set rail_y [dict get $rows($row) rail_y]
     set row_right 0
@@ -720,6 +749,10 @@ foreach row $row_order {
         lassign [dict get $rows($row) well] well_low well_high
         rect nwell [expr {$tie_x1 - 0.4}] $well_low [expr {$tie_x2 + 0.4}] $well_high
         set rail_x1 [expr {$vdd_x - 0.4}]
+    }
+    if {$rail ni {VDD VSS}} {
+        rect m1 $tie_x1 [expr {$rail_y - $rail_width / 2.0}] $tie_x2 [expr {$rail_y + $rail_width / 2.0}]
+        continue
     }
     rect m1 $rail_x1 [expr {$rail_y - $rail_width / 2.0}] $tie_x2 [expr {$rail_y + $rail_width / 2.0}]
     via via1 [expr {$column($rail) - 0.25}] $rail_y
