@@ -64,6 +64,9 @@ set vss_x        -3.0
 set vdd_x        -1.5
 set minimum_trunk 0.8
 
+# Long select wires on Metal5, clear of the stage nodes
+set lifted {M0 M1}
+
 set output_dir build/layout
 file mkdir $output_dir
 
@@ -324,6 +327,9 @@ foreach {gate a y en enb n_slot p_slot} {
         [mos $gate.MP p $size(tgate) $enb [list $a $y] gate_side outer inward [list $a $y]]
 }
 
+# Kick switch in the free starver slot beside C01
+place chain_n [expr {2 * $stage_pitch + $starver_shift}] [mos XMKS n $size(kick) C01 {FS F}]
+
 # ==============================================================================
 # Voltage-controlled current source
 # ==============================================================================
@@ -351,8 +357,6 @@ foreach unit $mirror_pattern {
     }
 }
 lappend vccs_p [mos XMPU p $size(bias_p) NBUP {VDD NBUP}]
-lappend vccs_p [mos XMFS p $size(follower_switch) ENB {VDD FS}]
-lappend vccs_p [mos XMFB p $size(follower_bias) VSS {FS F}]
 lappend vccs_p [mos XMCLA p $size(clamp) EN {VDD NA}]
 lappend vccs_p [mos XMCLP p $size(clamp) EN {VDD NBUP}]
 foreach k {1 2 3 4} {
@@ -366,8 +370,8 @@ set bias_single [list $bias_w $bias_l 1]
 set bias_pattern {D N U N1 U1 N D}
 
 set vccs_n {}
-lappend vccs_n [mos XMKS n $size(kick) C01 {FS F}]
-lappend vccs_n [mos XMCLF n $size(follower_clamp) ENB {VSS F}]
+lappend vccs_n [mos XMCLD n $size(clamp) ENB {VSS ND}]
+lappend vccs_n [mos XMSW n $size(cut) EN {ND NA}]
 set count 0
 foreach unit $bias_pattern {
     incr count
@@ -379,8 +383,6 @@ foreach unit $bias_pattern {
         U1 {lappend vccs_n [mos XMNU.$count n $bias_single NBDN {VSS NBUP}]}
     }
 }
-lappend vccs_n [mos XMSW n $size(cut) EN {ND NA}]
-lappend vccs_n [mos XMCLD n $size(clamp) ENB {VSS ND}]
 lappend vccs_n [mos XMCLN n $size(clamp) ENB {VSS NBDN}]
 foreach k {1 2 3 4} {
     lappend vccs_n [mos XMK$k n $size(unit_switch) CUR[expr {$k - 1}] [list NBDN U$k]]
@@ -392,15 +394,22 @@ foreach {gate a y} {XII0 INV0 INVB0 XII1 INV1 INVB1 XII2 INV2 INVB2} {
     lappend vccs_n [mos $gate.MN n $size(inv_n) $a [list $y VSS]]
 }
 
-pack vccs_p 0 $vccs_p
-set vccs_end [pack vccs_n 0 $vccs_n]
+# Follower devices at the left end, under the kick switch in the chain row
+set follower_p [list [mos XMFB p $size(follower_bias) VSS {F FS}] \
+    [mos XMFS p $size(follower_switch) ENB {FS VDD}]]
+pack vccs_p 0 [concat $follower_p $vccs_p]
 
-# The thick-oxide marker grows around GM, so it keeps a wider gap from the
+# The thick-oxide marker grows around GM, so GM keeps a wider gap from the
 # thin devices.
-place vccs_n [expr {$vccs_end + $section_gap}] [mos XMGM hn $size(transconductor) F {VSS ND}]
+set x [pack vccs_n 0 [list [mos XMCLF n $size(follower_clamp) ENB {F VSS}]]]
+set gm [mos XMGM hn $size(transconductor) F {ND VSS}]
+set gm_x [expr {$x - $device_gap + $section_gap}]
+place vccs_n $gm_x $gm
+pack vccs_n [expr {$gm_x + [width_of vccs_n $gm] + $section_gap}] $vccs_n
 
-# Follower in its own well, tied to F
-place input 0 [mos XMIN p $size(follower) T {VSS F}]
+# Follower in its own well, tied to F, under GM
+set follower [mos XMIN p $size(follower) T {F VSS}]
+place input [expr {$gm_x + ([width_of vccs_n $gm] - [width_of input $follower]) / 2.0}] $follower
 
 # ==============================================================================
 # Latch
@@ -434,7 +443,8 @@ foreach pair $latch {
 # Pins, channels and tracks
 # ==============================================================================
 # A net gets one Metal3 trunk in each channel it uses, and a Metal4 column
-# joins the trunks of a net that uses more than one channel.
+# joins the trunks of a net that uses more than one channel. The lifted
+# select wires run on Metal5 over their tracks instead.
 
 set pins {}
 set device_count 0
@@ -763,6 +773,7 @@ foreach row $row_order {
 foreach pin $pins {
     lassign $pin type row channel net x device ox
     if {$type eq "rail"} continue
+    if {$channel eq "chain middle" && $net in $lifted} {lappend lift_pins($net) [snap $x]}
     lassign $trunk($channel,$net) a b track
     set ty [track_y $channel $track]
     set base [dict get $rows($row) base]
@@ -816,8 +827,51 @@ foreach name [array names trunk] {
     lassign [split $name ,] channel net
     lassign $trunk($name) a b track
     set ty [track_y $channel $track]
-    rect m3 $a [expr {$ty - $wire / 2.0}] $b [expr {$ty + $wire / 2.0}]
     lappend net_tracks($net) $ty
+    if {$channel eq "chain middle" && $net in $lifted} continue
+    rect m3 $a [expr {$ty - $wire / 2.0}] $b [expr {$ty + $wire / 2.0}]
+}
+
+# Whether a Metal4 column of another net comes too close to a pad
+proc column_near {x1 x2 y} {
+    global column net_tracks lifted
+    foreach net [array names column] {
+        if {$net in {VDD VSS} || $net in $lifted} continue
+        set ys [lsort -real $net_tracks($net)]
+        if {$y < [lindex $ys 0] - 0.5 || $y > [lindex $ys end] + 0.5} continue
+        set x $column($net)
+        if {$x + 0.32 > $x1 && $x - 0.32 < $x2} {return 1}
+    }
+    return 0
+}
+
+# Lifted wires: one via stack near each pin, on pads that dodge the columns
+foreach net $lifted {
+    set key "chain middle,$net"
+    if {![info exists trunk($key)]} continue
+    lassign $trunk($key) a b track
+    set ty [track_y {chain middle} $track]
+    set stacks {}
+    foreach x [lsort -real $lift_pins($net)] {
+        set found 0
+        for {set step 0} {$step < 80} {incr step} {
+            set shift [expr {($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.05}]
+            set low [expr {min(max($x + $shift - 0.36, $a), $b - 0.72)}]
+            set high [expr {$low + 0.72}]
+            if {![column_near $low $high $ty]} {set found 1; break}
+        }
+        if {!$found} {error "no room for a via stack of $net at x = $x"}
+        set centre [snap [expr {($low + $high) / 2.0}]]
+        rect m3 [expr {min($low, $x - 0.15)}] [expr {$ty - $wire / 2.0}] \
+            [expr {max($high, $x + 0.15)}] [expr {$ty + $wire / 2.0}]
+        rect m4 $low [expr {$ty - $wire / 2.0}] $high [expr {$ty + $wire / 2.0}]
+        via via3 $centre $ty
+        via via4 $centre $ty
+        lappend stacks $centre
+    }
+    set stacks [lsort -real $stacks]
+    rect m5 [expr {min([lindex $stacks 0] - 0.15, [lindex $stacks end] - 0.72)}] [expr {$ty - $wire / 2.0}] \
+        [expr {[lindex $stacks end] + 0.15}] [expr {$ty + $wire / 2.0}]
 }
 
 foreach net [array names column] {
