@@ -284,28 +284,35 @@ corner with DEL = 0.
 --------------------
 
 The core is drawn by ``layout/comparator_core.tcl``, a Magic script that
-places the kit's MOS generator cells (``sg13g2::sg13_lv_nmos`` and
-``sg13g2::sg13_lv_pmos``) in hand-placed rows and computes straight wires
-between them. ``make layout`` runs it in batch and writes
-``build/layout/comparator_core.gds``. The sizes are those of the schematic
-and sit in variables at the top of the script, with the current source and
-the latch in their own parts of it.
+places the kit's MOS generator cells (``sg13g2::sg13_lv_nmos``,
+``sg13g2::sg13_lv_pmos`` and, for XMGM, ``sg13g2::sg13_hv_nmos``) in
+hand-placed rows and computes straight wires between them. ``make layout``
+runs it in batch and writes ``build/layout/comparator_core.gds``. The sizes
+are those of the schematic and sit in variables at the top of the script,
+with the current source and the latch in their own parts of it.
 
 .. image:: comparator_core.png
 
-7.1 Floorplan
+8.1 Floorplan
 ~~~~~~~~~~~~~
 
-The cell has four rows, PMOS rows in an n-well under a VDD rail and NMOS
+The cell has five rows. PMOS rows sit in an n-well under a VDD rail and NMOS
 rows over or under a VSS rail. Each rail covers a continuous tie strip, an
-n-tap in the well and a p-tap in the substrate. The two chain rows face
-each other across one shared channel, where the switch gates of each stage
-are joined by a straight Metal1 line and every stage output is wired. The
-other rows have a channel on each side, for sources and drains on the rail
-side and for gates on the other. Pins reach Metal3 trunks by straight
-Metal2 stubs, and a Metal4 column joins the trunks of a net that uses more
-than one channel. VDD and VSS are fed by Metal2 columns at the left edge,
-where the ports VDD and VSS are labelled.
+n-tap in the well and a p-tap in the substrate. The follower row at the
+bottom holds XMIN alone, in an n-well of its own whose tie strip and rail are
+on F. The two chain rows face each other across one shared channel, where
+the switch gates of each stage are joined by a straight Metal1 line and
+every stage output is wired. The other rows have a channel on each side, for
+sources and drains on the rail side and for gates on the other. Pins reach
+Metal3 trunks by straight Metal2 stubs, and a Metal4 column joins the trunks
+of a net that uses more than one channel. VDD and VSS are fed by Metal2
+columns at the left edge, where the ports VDD and VSS are labelled.
+
+The select nodes M0 and M1 run along the segments that they bypass. To keep
+them clear of the stage nodes in the shared channel, their trunks are drawn
+on Metal5 over their tracks, with a via stack on short Metal3 and Metal4
+pads beside each pin. The pads are moved along the track where a Metal4
+column passes.
 
 The rows contain the devices below.
 
@@ -315,17 +322,25 @@ Row             Devices
 Chain, PMOS     the PMOS of XSD0 to XSD1, the PMOS of the select gates, the
                 latch PMOS, XILQ, XIOUT, XGEN and XIEN
 Chain, NMOS     the NMOS of the same, each latch NMOS under the PMOS with the
-                same gate
-Source, PMOS    XMPD, XMU0 to XMU4 and dummies, XMPU, XMCLA, XMCLP, XMH1 to
-                XMH4, the PMOS of XII0 to XII2
-Source, NMOS    XMIN, XMND, XMNU and dummies, XMSW, XMCLD, XMCLN, XMK1 to
-                XMK4, the NMOS of XII0 to XII2
+                same gate, and XMKS in the free starver slot of XS02, next to
+                C01
+Source, PMOS    XMFB, XMFS, XMPD, XMU0 to XMU4 and dummies, XMPU, XMCLA,
+                XMCLP, XMH1 to XMH4, the PMOS of XII0 to XII2
+Source, NMOS    XMCLF, XMGM, XMCLD, XMSW, XMND, XMNU and dummies, XMCLN,
+                XMK1 to XMK4, the NMOS of XII0 to XII2
+Follower        XMIN
 =============== ==============================================================
 
-7.2 Matching
+The follower devices are grouped at the left end of the source rows, under
+XMKS, with XMIN under XMGM, so F carries 8.8 fF of wiring and does not run
+beside NBDN or NBUP. XMGM keeps 2 um from the thin devices on each side,
+because Magic grows the thick-oxide marker around it when it writes the GDS
+and the marker must not cross another device.
+
+8.2 Matching
 ~~~~~~~~~~~~
 
-The starved chain is one row at a pitch of 3.4 um, every stage in the same
+The starved chain is one row at a pitch of 4.77 um, every stage in the same
 orientation, with its switch or unstarved device at the left of the slot and
 its starver at the right. XSD0 and XSD1 are its dummy stages. The select
 gates use the free starver slots next to the nodes that they pass (an NMOS
@@ -334,22 +349,22 @@ starvers of one polarity all see the same neighbours.
 
 The PMOS mirror is built from units of two fingers that share a drain, 0.15
 by 1 um each. It follows the pattern below, where A is XMPD, B is XMU0, C1 to
-C4 are XMU1 to XMU4 and D is a dummy with its gate on VDD; A1 is the single
+C4 are XMU1 to XMU4 and D is a dummy with its gate on VDD. A1 is the single
 odd finger of XMPD. The NMOS bias pair is built from units of two fingers of
-0.3 by 1 um, N for XMND and U for XMNU (U1 its single finger), with a dummy
-on VSS at each end.
+0.3 by 2 um, N for XMND and U for XMNU (N1 and U1 their single fingers), with
+a dummy on VSS at each end.
 
 ============ ====================================================
 Bank         Pattern, left to right
 ============ ====================================================
 PMOS mirror  D A B A B C4 A B A B A1 C2 C3 C1 A B A B A C4 B A B A D
-NMOS bias    D N U N N U1 N U N D
+NMOS bias    D N U N1 U1 N D
 ============ ====================================================
 
-The layout holds 150 generator cells. After parallel fingers are merged and
-the shorted dummies dropped, LVS compares the 123 MOS of the schematic.
+The layout holds 152 generator cells. After parallel fingers are merged and
+the shorted dummies dropped, LVS compares the 128 MOS of the schematic.
 
-7.3 Layout figures
+8.3 Layout figures
 ~~~~~~~~~~~~~~~~~~
 
 The script prints the figures below from its own placement (``make
@@ -359,19 +374,19 @@ sign-off run.
 =================================================== ====================
 Figure                                              Value
 =================================================== ====================
-Cell size                                           109.03 by 33.98 um
+Cell size                                           131.62 by 45.06 um
 Largest distance from N+ outside a well to a tie    1.60 um
-Least space beside Metal1 wider than 0.3 um         0.410 um (rails)
+Least space beside Metal1 wider than 0.3 um         0.480 um (rails)
 Least space beside Metal2 to Metal5 wider than 0.39 0.500 um (power columns)
 =================================================== ====================
 
-7.4 Sign-off
+8.4 Sign-off
 ~~~~~~~~~~~~
 
-``signoff run signoff/comparator_core.toml -j 2`` finds no violation in the
-kit's KLayout deck, matches the 123 devices and 12 ports of the schematic,
-and extracts 475 fF of wiring capacitance (no resistance). The cell's area is
-3705 um2.
+``signoff run signoff/comparator_core.toml -j 1`` finds no violation in the
+kit's KLayout deck, matches the 128 devices and 12 ports of the schematic,
+and extracts 575 fF of wiring capacitance (no resistance). The cell's area is
+5931 um2.
 
 The configuration has one row of its own, on the core alone. The bench
 ``benches/core_delay.sp`` holds T at 0.5 V through the source resistance on
@@ -385,26 +400,29 @@ from the same bench, the tightest bounds over the corners are
 (416.7 - 30.3) / (1.786 / 1.2) = 260 ns and
 (416.7 - 1.92) / (0.243 x 1.2) = 1420 ns.
 
-The delays below come from ``signoff run`` on the extracted layout and from
-``signoff sim signoff/comparator_core.toml core_delay --corner CORNER
---schematic`` on the schematic, which carries no wire loads.
+The extracted delays below come from ``signoff run signoff/comparator_core.toml
+-j 1`` on the extracted layout, as do the buffer chain's delays at DEL 0 and
+15. The schematic delays come from ``signoff sim signoff/comparator_core.toml
+core_delay --corner CORNER --schematic``, on the schematic, which carries no
+wire loads.
 
 ======= ================ ================ =============== ===============
 Corner  Extracted (ns)   Schematic (ns)   DEL 0 (ns)      DEL 15 (ns)
 ======= ================ ================ =============== ===============
-typ     1229.6           343.4            1.08            34.58
-slow    2072.8           540.5            1.92            43.85
-fast    886.7            263.8            0.71            30.28
+typ     1164.2           518.5            1.07            34.55
+slow    1311.5           515.4            1.92            43.86
+fast    1212.9           597.8            0.71            30.29
 ======= ================ ================ =============== ===============
 
-The row is missed at slow. The drawn chain is 3.6 times slower than its
-schematic at typ, because a stage node carries 2.2 to 2.6 fF of wiring
-against the 0.5 fF that the schematic assumed, and the select nodes, which
-run along the segments that they bypass, carry 4 to 14 fF (C04, M0, M1, C20
-and S). The trim codes of section 5 were found on the schematic with the
-wire-load estimates and do not hold for the extracted core.
+The row is met at every corner on the extracted core, with 108 ns to spare
+at slow. The drawn core is still 2.0 to 2.5 times slower than its schematic,
+because each stage node carries 2.1 to 3.9 fF of wiring (C01 to C20) and the
+select nodes 4.8 to 11.4 fF (C20 4.8, S 7.5, M0 8.3 and M1 11.4 fF), against
+the 0.5 fF that the schematic assumed. The trim codes of section 5
+were found on the schematic with the wire-load estimates and do not hold for
+the extracted core.
 
-7.5 Planted fault
+8.5 Planted fault
 ~~~~~~~~~~~~~~~~~
 
 ``tests/faults/swapped_select_enable.patch`` swaps the enables of the
