@@ -65,7 +65,7 @@ set vdd_x        -1.5
 set minimum_trunk 0.8
 
 # Long select wires on Metal5, clear of the stage nodes
-set lifted {M0 M1}
+set lifted {M0 M1 S}
 
 set output_dir build/layout
 file mkdir $output_dir
@@ -318,8 +318,8 @@ foreach {gate a y en enb n_slot p_slot} {
     XTA1 C06 M0 INV0  INVB0  6  7
     XTB0 M0  M1 INVB1 INV1   8  9
     XTB1 C10 M1 INV1  INVB1 10 11
-    XTC1 C20 S  INV2  INVB2 18 19
-    XTC0 M1  S  INVB2 INV2  20 21
+    XTC0 M1  S  INVB2 INV2  18 19
+    XTC1 C20 S  INV2  INVB2 20 21
 } {
     place chain_n [expr {$n_slot * $stage_pitch + $starver_shift}] \
         [mos $gate.MN n $size(tgate) $en [list $a $y] gate_side outer inward [list $a $y]]
