@@ -65,7 +65,7 @@ set vdd_x        -1.5
 set minimum_trunk 0.8
 
 # Long select wires on Metal5, clear of the stage nodes
-set lifted {M0 M1 S}
+set lifted {M0 M1}
 
 set output_dir build/layout
 file mkdir $output_dir
