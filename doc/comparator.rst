@@ -312,7 +312,10 @@ The select nodes M0 and M1 run along the segments that they bypass. To keep
 them clear of the stage nodes in the shared channel, their trunks are drawn
 on Metal5 over their tracks, with a via stack on short Metal3 and Metal4
 pads beside each pin. The pads are moved along the track where a Metal4
-column passes.
+column passes. XTC0 is placed before XTC1, so M1 ends two slots before the
+end of its segment and C20 meets XTC1 at XS20. S stays on Metal3, because
+with S on Metal5 as well the operating point of the delay bench did not
+converge at slow.
 
 The rows contain the devices below.
 
@@ -374,7 +377,7 @@ sign-off run.
 =================================================== ====================
 Figure                                              Value
 =================================================== ====================
-Cell size                                           131.62 by 45.06 um
+Cell size                                           131.62 by 44.62 um
 Largest distance from N+ outside a well to a tie    1.60 um
 Least space beside Metal1 wider than 0.3 um         0.480 um (rails)
 Least space beside Metal2 to Metal5 wider than 0.39 0.500 um (power columns)
@@ -383,10 +386,10 @@ Least space beside Metal2 to Metal5 wider than 0.39 0.500 um (power columns)
 8.4 Sign-off
 ~~~~~~~~~~~~
 
-``signoff run signoff/comparator_core.toml -j 1`` finds no violation in the
+``signoff run signoff/comparator_core.toml -j 2`` finds no violation in the
 kit's KLayout deck, matches the 128 devices and 12 ports of the schematic,
 and extracts 575 fF of wiring capacitance (no resistance). The cell's area is
-5931 um2.
+5873 um2.
 
 The configuration has one row of its own, on the core alone. The bench
 ``benches/core_delay.sp`` holds T at 0.5 V through the source resistance on
@@ -401,7 +404,7 @@ from the same bench, the tightest bounds over the corners are
 (416.7 - 1.92) / (0.243 x 1.2) = 1420 ns.
 
 The extracted delays below come from ``signoff run signoff/comparator_core.toml
--j 1`` on the extracted layout, as do the buffer chain's delays at DEL 0 and
+-j 2`` on the extracted layout, as do the buffer chain's delays at DEL 0 and
 15. The schematic delays come from ``signoff sim signoff/comparator_core.toml
 core_delay --corner CORNER --schematic``, on the schematic, which carries no
 wire loads.
@@ -409,15 +412,15 @@ wire loads.
 ======= ================ ================ =============== ===============
 Corner  Extracted (ns)   Schematic (ns)   DEL 0 (ns)      DEL 15 (ns)
 ======= ================ ================ =============== ===============
-typ     1164.2           518.5            1.07            34.55
-slow    1311.5           515.4            1.92            43.86
-fast    1212.9           597.8            0.71            30.29
+typ     1129.6           518.5            1.08            34.60
+slow    1274.8           515.4            1.92            43.86
+fast    1174.8           597.8            0.71            30.30
 ======= ================ ================ =============== ===============
 
-The row is met at every corner on the extracted core, with 108 ns to spare
+The row is met at every corner on the extracted core, with 145 ns to spare
 at slow. The drawn core is still 2.0 to 2.5 times slower than its schematic,
-because each stage node carries 2.1 to 3.9 fF of wiring (C01 to C20) and the
-select nodes 4.8 to 11.4 fF (C20 4.8, S 7.5, M0 8.3 and M1 11.4 fF), against
+because each stage node carries 2.1 to 3.7 fF of wiring (C01 to C20) and the
+select nodes 3.6 to 10.3 fF (C20 3.6, M0 8.0, S 8.0 and M1 10.3 fF), against
 the 0.5 fF that the schematic assumed. The trim codes of section 5
 were found on the schematic with the wire-load estimates and do not hold for
 the extracted core.
