@@ -242,10 +242,23 @@ The co-simulated sine run at the fast corner (code 10, 7, 1) read 943 for a
 sample at 0.929 V whose neighbours fit 953 to 956, a code error of 9.98 LSB
 against 3 LSB (``signoff sim`` of the sine bench at fast). The code is that of
 bit 4 decided 0 and every later bit 1, so one decision or one stored bit was
-wrong with T about 12 mV above the trip point. The earlier run with the
-control as kit transistors, a 2 ns step and the trim code found with T held
-by its source read 0.81 LSB at fast. The cause is not found yet; the row
-stands in ``signoff/pending``.
+wrong with T about 12 mV above the trip point. The static run at fast read
+255 for 0.436 V in the same way.
+
+A run of the first four static inputs at fast with the decision flip-flop's
+nodes saved showed DEC falling from 1 to 0 about 90 ns before the clock
+edge, with DCLK low: the slave node S of the flip-flop went from 0 to 1.0 V
+in one 0.14 ns step, the step in which the comparator's latch regenerated.
+Nothing drives S there, so the step was a wrong Newton solution that the
+truncation check let through. ngspice's chgtol of 10 fC is more charge than a
+few-fF node holds at full swing, so such a node does not limit the step.
+With the longest step halved the code was 446, with KLU in place of Sparse
+it was 439, and with chgtol at 1 fC it was 446 at the same 1 ns step. The
+converter decks now set chgtol=1e-15. The fast static and sine runs then
+read 0.75 and 1.15 LSB, with analysis times close to the earlier ones
+(``signoff sim`` of each at fast, schematic). Halving the step to 0.5 ns
+without it fixed the static input but stopped the fast sine run with
+"timestep too small" at 70.8 us.
 
 19 Drawn chain slower than its schematic
 ========================================

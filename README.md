@@ -108,6 +108,7 @@ Python module of `$PYTHON_EXE`.
 | `make picture` | renders `doc/comparator_core.png` from the drawn core |
 | `make cosim-check` | the co-simulated control against its transistor netlist, at typ and slow (recorded, outside CI) |
 | `make hold settle weights charge alternate extremes` | recorded block runs outside CI |
+| `make -j5 crossings` | each block's shortest bench at the crossed corners of `recorded/crossings.toml` (slow and hot, fast and hot at 1.08 V, slow devices with fast passives, fast devices with slow passives), logs in `build/crossings/` (recorded, outside CI) |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in
