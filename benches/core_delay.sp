@@ -34,11 +34,6 @@ xcore  t launch 0 0 0 vdd 0 0 vdd edge vdd 0 comparator_core
 xchain edge 0 0 0 vdd d vdd 0 buffer_chain
 xff    d 0 dec vdd 0 decision_ff
 
-* Fastest code: CUR 15, INV 0
-xfast  t launch vdd vdd vdd vdd 0 0 0 edge_fast vdd 0 comparator_core
-xchainf edge_fast 0 0 0 0 d_fast vdd 0 buffer_chain
-xfff   d_fast 0 dec_fast vdd 0 decision_ff
-
 * ------------------------------------------------------------------------------
 * Buffer chain alone at both ends of DEL, for the trim window
 * ------------------------------------------------------------------------------
@@ -56,9 +51,7 @@ xffl   long  0 decl vdd 0 decision_ff
 .meas tran buffer      trig v(edge)   val={vdd/2} rise=2 targ v(d)    val={vdd/2} rise=2
 .meas tran short_delay trig v(step)   val={vdd/2} rise=1 targ v(short) val={vdd/2} rise=1
 .meas tran long_delay  trig v(step)   val={vdd/2} rise=1 targ v(long)  val={vdd/2} rise=1
-.meas tran core_fast   trig v(launch) val={vdd/2} rise=2 targ v(edge_fast) val={vdd/2} rise=2
 .meas tran delay_ns        param='core*1e9'
-.meas tran fastest_ns      param='core_fast*1e9'
 .meas tran buffer_mid_ns   param='buffer*1e9'
 .meas tran buffer_short_ns param='short_delay*1e9'
 .meas tran buffer_long_ns  param='long_delay*1e9'

@@ -198,7 +198,7 @@ table lists the faults found, with the runs that cover them.
      - The estimate covers every device that sets the decision at each
        corner's trim code. Budget 0.30 LSB. The core is re-sized to meet it.
      - noise bench (row noise_stretch); the model's noise line (row sndr).
-     - Open, listed as noise_budget: the noise bench now covers the input device, both mirrors and bias lines and every starved stage at the corner's trim code, device by device: 0.645 LSB at typ and 0.721 LSB at fast (CI run); the core is not re-sized yet.
+     - Open, listed as noise_budget: the noise bench covers the input device, both mirrors and bias lines and every starved stage at the corner's trim code, device by device. The re-sized core (PMOS follower on T, thick-oxide transconductor, longer stage inputs and starvers) gave 0.560 LSB at typ and 0.540 LSB at fast against 0.645 and 0.721 before, after three recorded attempts (comparator datasheet, section 4).
    * - S2
      - The gate current of the thin-oxide NMOS input droops T by 1.27 LSB
        over 8.3 us at the fast corner, with the signal.
@@ -207,7 +207,7 @@ table lists the faults found, with the runs that cover them.
        structure within the droop budget.
      - ``make hold`` at fast at 1.32 and 1.08 V; static bench at fast; the
        model's droop line.
-     - Open, listed as hold_droop: the input device is unchanged.
+     - Fixed: T now drives a thin-oxide PMOS follower whose channel never sees more than about 0.35 V, and a thick-oxide NMOS carries the current. ``make hold`` gives 0.067 LSB at 1.32 V and 0.068 LSB at 1.08 V at fast (signoff sim hold, schematic).
    * - S3
      - The control's cells leak 632 nA at the fast corner in power-down, of
        741 nA in all.
@@ -216,7 +216,7 @@ table lists the faults found, with the runs that cover them.
        isolation gates and its reset held until the supply is up.
      - powerdown bench (rows powerdown_current and its stretch row), a
        logic_wake deck at every corner, wake bench.
-     - Not built, listed as control_power_gating and logic_wake; powerdown_current 740.8 nA at fast (CI run).
+     - Fixed: the control runs on VDDL behind a two-PMOS header, with always-on isolation gates and the VDDL-good detector. The powerdown bench gives 189.3 nA at fast, itemised (signoff sim powerdown, schematic). The header's drop of 33.6 mV at typ is over the 30 mV aimed at (listed as header_drop).
    * - S4
      - VREF behind 10 Ohm with only junctions on it stops the slow runs with
        "timestep too small"; the repeat with abstol 1e-10 A is another
@@ -273,8 +273,7 @@ table lists the faults found, with the runs that cover them.
      - Minor
      - Wire-load estimates on those nets; the flow's DEC constraint.
      - sine bench at fast (row function); flow (row flow_hold_slack).
-     - Wire loads added in ``spice/doudel.spice``; The fast sine and static runs miss with one wrong decision each (listed under function and static_code_error). The flow is not
-       built (flow_dec_hold).
+     - Wire loads added in ``spice/doudel.spice``. The wrong fast decisions were a numerical flip of the decision flip-flop, mended with chgtol (design failures, entry 18). The flow is not built (flow_dec_hold).
 
 5 Review of the revised plan
 ============================
@@ -310,7 +309,7 @@ table lists the faults found.
      - Isolation and reset released by one always-on enable that needs PD low
        and VDDL good, its detector off in power-down.
      - logic_wake deck at every corner (project row); powerdown bench.
-     - Not built, listed as logic_wake.
+     - Built: one always-on enable from the detector releases the isolation and the control's reset. The logic_wake deck releases PD at four clock phases and finds no fault at typ and slow; at fast its runs stop with 'timestep too small' (pending under logic_wake_release).
    * - Q3
      - The analog part alone costs about 69 s of the 75 s line per
        conversion, and with trim searches, model, faults and the control's

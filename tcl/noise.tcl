@@ -263,7 +263,10 @@ proc noise::contributions {log} {
     set whole 0
     set sources 0
     foreach line [split $log \n] {
-        if {![regexp {^onoise_total_(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+        if {![string match onoise_total_* $line]} continue
+        if {![regexp {^onoise_total_(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "unreadable noise line '$line'"
+        }
         if {![string is double -strict $value] || $value != $value || $value < 0 || $value == Inf} {
             error "the noise of $name is '$value', not a finite rms value"
         }

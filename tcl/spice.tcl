@@ -56,10 +56,19 @@ proc spice::run {name body} {
     puts $stream ".end"
     close $stream
 
-    set failed [catch {exec ngspice -b $deck >& $log} message]
-    if {![file exists $log]} {
+    # stderr goes to its own file and is appended after the run, because its
+    # notes were written into the middle of printed lines.
+    set failed [catch {exec ngspice -b $deck > $log 2> $log.err} message]
+    if {![file exists $log] || ![file exists $log.err]} {
         error "ngspice wrote no log for $deck: $message"
     }
+    set stream [open $log.err r]
+    set notes [read $stream]
+    close $stream
+    set stream [open $log a]
+    puts -nonewline $stream $notes
+    close $stream
+    file delete $log.err
     set stream [open $log r]
     set text [read $stream]
     close $stream

@@ -130,6 +130,10 @@ test contributions-nan {a source that is not a number fails} -body {
     noise::contributions "onoise_total_rcur0 = nan\n"
 } -returnCodes error -match glob -result {the noise of rcur0 is 'nan', not a finite rms value}
 
+test contributions-garbled {a line broken by another message fails} -body {
+    noise::contributions "onoise_total_rdel3 = 1e-50\nonoise_total_rdel3_thermal = 1.Note: Starting dynamic gmin stepping\n"
+} -returnCodes error -match glob -result {unreadable noise line*}
+
 test contributions-empty {a log without contributions fails} -body {
     noise::contributions "onoise_total = 5.0e-01\n"
 } -returnCodes error -result {the log holds no noise contributions}

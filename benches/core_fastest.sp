@@ -1,0 +1,41 @@
+* ==============================================================================
+* core_fastest.sp -- comparator core delay at the fastest trim code
+* ==============================================================================
+
+.include "../spice/buffer_chain.spice"
+.include "../spice/decision_ff.spice"
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+.param edge   = 1n
+.param launch = 3u
+
+vdd    vdd 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Top plate at the trim level, on the DAC's capacitance
+* ------------------------------------------------------------------------------
+
+vtrim  trim_source 0 {vtrim}
+rtrim  trim_source t {rsource}
+xdac   t 0 cap_cmim w=46.2u l=46.2u                 $ 3.2 pF, the DAC seen from T
+
+* ------------------------------------------------------------------------------
+* Two launches through a kit buffer; the second is measured
+* ------------------------------------------------------------------------------
+* LAUNCH stays high far longer than half a period, so a corner whose delay
+* misses the window still gives a figure.
+
+vlaunch launch_source 0 pwl(0 0 1u 0 {1u+edge} {vdd} {1u+launch} {vdd} {1u+launch+edge} 0
++                         6u 0 {6u+edge} {vdd} {6u+launch} {vdd} {6u+launch+edge} 0)
+xlaunch launch launch_source vdd 0 sg13g2_buf_1
+
+* Fastest code: CUR 15, INV 0, DEL 0
+xcore  t launch vdd vdd vdd vdd 0 0 0 edge vdd 0 comparator_core
+xchain edge 0 0 0 0 d vdd 0 buffer_chain
+xff    d 0 dec vdd 0 decision_ff
+
+.tran 1n 10u
+
+.meas tran core     trig v(launch) val={vdd/2} rise=2 targ v(edge) val={vdd/2} rise=2
+.meas tran delay_ns param='core*1e9'
+.end
