@@ -271,11 +271,15 @@ the schematic with its 0.5 fF estimates. One channel shared by the two chain
 rows, the select gates in the free starver slots and the latch at the end of
 the chain brought it to 1230 ns at typ, 2073 ns at slow and 887 ns at fast
 (``signoff run signoff/comparator_core.toml``, extracted). The chain nodes
-still carry 2.0 to 2.9 fF and the select nodes 4 to 14 fF (C04 3.8, M0 9.5,
-M1 13.9, C20 5.5, S 9.0 fF), so the trim cannot bring the extracted core to
-half a clock period. The row core_delay misses at slow and the converter
-still runs the core's schematic. A denser chain with folded segments, or a
-chain re-sized for the measured wiring, is open.
+still carried 2.0 to 2.9 fF and the select nodes 4 to 14 fF (C04 3.8, M0
+9.5, M1 13.9, C20 5.5, S 9.0 fF). Redrawn for the new input stage, with the
+M0 and M1 trunks on Metal5 and the kick device beside C01, the chain nodes
+carry 2.1 to 3.7 fF and the select nodes 3.6 to 10.3 fF, and the extracted
+core is 2.0 to 2.5 times slower than its schematic. The middle code now
+meets core_delay at every corner, but the trim search on the extracted core
+found no code that decides 1 at 0.5 V at typ, slow or fast (signoff sim of
+the trim bench with the core's layout). The row core_delay_fastest was added
+for this, and the converter still runs the core's schematic.
 
 20 Layout rules met while drawing the core
 ==========================================
@@ -288,3 +292,43 @@ LVS then found NBDN joined to M0, M1 and S, because the via pads of the bias
 gates overlapped the select-gate wires. NBUP and NBDN now run on the
 outermost tracks, with an empty track or LAUNCH between them and the stage
 nodes.
+
+21 Input gate current and a slow follower
+=========================================
+
+A PMOS common-source input leaked 179 pA/um2 at T = 0.25 V at fast against
+about 38 pA allowed in all, its current at 0.5 V moved 9.6 times across the
+corners against the coarse trim's 4.6, and its current falls as T rises. A
+thick-oxide NMOS on T does not leak, but its current moved 123 times across
+the corners. The input is now a thin-oxide PMOS follower, its well tied to its
+source F, driving a thick-oxide NMOS. F then took about 100 ns to rise at
+launch, which flattened the delay slope, so a kick device lifts F until the
+first stage has switched. A first follower bias with a 3 um2 gate on ENB and
+a hard clamp on F stopped the noise runs with "timestep too small" at the
+LAUNCH edge and at latch set. A separate small switch for the bias and a
+1 um long clamp removed those stops.
+
+22 Header, detector and wake-up deck of the switched control
+============================================================
+
+A header of 2 x 200 um dropped 52 mV at the control's 1.3 mA peak at fast.
+It is now 2 x 360 um. Long-channel NMOS leak more than short ones in this kit
+(about 5.7 against 1.1 nA/um at fast), so the first detector leaked 4.5 nA,
+and every NMOS that is off in power-down is now of minimum length. The
+logic_wake runs stopped at clock edges that fell on round times, so CLK and
+DEC are PWL sources with explicit points. With PD at 0 V at the start the
+header conducted for the first nanosecond and VDDL began at 0.47 V, so the
+always-on nodes start from their power-down levels. DEC driven by an ideal
+source stopped the fast run at a DEC edge, and now passes through 1 kOhm.
+At fast every logic_wake run still stops with "timestep too small" at the
+start of a CLK or DEC edge after the release, with any longest step and with
+either solver. That stop is open.
+
+23 Noise lines broken by ngspice's notes
+========================================
+
+The noise bench stopped on the merged tree because one run listed a
+resistor's sources in another order. ngspice had written a "Starting dynamic
+gmin stepping" note into the middle of a printed line, and the reader skipped
+the broken line. stderr is now kept apart and appended after the run, and a
+noise line that cannot be read fails the bench.
