@@ -216,7 +216,11 @@ table lists the faults found, with the runs that cover them.
        isolation gates and its reset held until the supply is up.
      - powerdown bench (rows powerdown_current and its stretch row), a
        logic_wake deck at every corner, wake bench.
-     - Fixed: the control runs on VDDL behind a two-PMOS header, with always-on isolation gates and the VDDL-good detector. The powerdown bench gives 189.3 nA at fast, itemised (signoff sim powerdown, schematic). The header's drop of 33.6 mV at typ is over the 30 mV aimed at (listed as header_drop).
+     - Open, listed as control_power_gating and logic_wake: a first cut of
+       the header, isolation and detector gave 189.3 nA at fast in the
+       powerdown bench, but with it the co-simulated typical sine run stopped
+       with 'timestep too small' at 27.4 us, so it is not in the netlist;
+       powerdown_current 740.8 nA at fast (CI run).
    * - S4
      - VREF behind 10 Ohm with only junctions on it stops the slow runs with
        "timestep too small"; the repeat with abstol 1e-10 A is another
@@ -309,7 +313,8 @@ table lists the faults found.
      - Isolation and reset released by one always-on enable that needs PD low
        and VDDL good, its detector off in power-down.
      - logic_wake deck at every corner (project row); powerdown bench.
-     - Built: one always-on enable from the detector releases the isolation and the control's reset. The logic_wake deck releases PD at four clock phases and finds no fault at typ and slow; at fast its runs stop with 'timestep too small' (pending under logic_wake_release).
+     - Open, listed as logic_wake: the enable and the logic_wake deck of the
+       first cut above are not in the netlist.
    * - Q3
      - The analog part alone costs about 69 s of the 75 s line per
        conversion, and with trim searches, model, faults and the control's

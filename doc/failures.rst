@@ -308,23 +308,7 @@ a hard clamp on F stopped the noise runs with "timestep too small" at the
 LAUNCH edge and at latch set. A separate small switch for the bias and a
 1 um long clamp removed those stops.
 
-22 Header, detector and wake-up deck of the switched control
-============================================================
-
-A header of 2 x 200 um dropped 52 mV at the control's 1.3 mA peak at fast.
-It is now 2 x 360 um. Long-channel NMOS leak more than short ones in this kit
-(about 5.7 against 1.1 nA/um at fast), so the first detector leaked 4.5 nA,
-and every NMOS that is off in power-down is now of minimum length. The
-logic_wake runs stopped at clock edges that fell on round times, so CLK and
-DEC are PWL sources with explicit points. With PD at 0 V at the start the
-header conducted for the first nanosecond and VDDL began at 0.47 V, so the
-always-on nodes start from their power-down levels. DEC driven by an ideal
-source stopped the fast run at a DEC edge, and now passes through 1 kOhm.
-At fast every logic_wake run still stops with "timestep too small" at the
-start of a CLK or DEC edge after the release, with any longest step and with
-either solver. That stop is open.
-
-23 Noise lines broken by ngspice's notes
+22 Noise lines broken by ngspice's notes
 ========================================
 
 The noise bench stopped on the merged tree because one run listed a
@@ -332,3 +316,15 @@ resistor's sources in another order. ngspice had written a "Starting dynamic
 gmin stepping" note into the middle of a printed line, and the reader skipped
 the broken line. stderr is now kept apart and appended after the run, and a
 noise line that cannot be read fails the bench.
+
+23 Switched control stops the co-simulated sine run
+===================================================
+
+A first cut of the control's switched supply (a header of 2 x 360 um, a
+VDDL-good detector and always-on isolation gates of kit cells) met the
+power-down current at fast with 189.3 nA. With it in the netlist the
+co-simulated sine run at typ stopped with "timestep too small" at 27.4 us, at
+a step of 1.25e-21 s (``signoff sim`` of the sine bench at typ), and its
+logic_wake deck stopped at fast at every CLK or DEC edge after the release.
+The switched supply is kept out of the netlist until these stops are
+understood.
