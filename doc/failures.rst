@@ -231,7 +231,10 @@ output could fall due a rounding error after the present time, and the
 dac_bridge behind it asked for a step of that size. With the delay at twice
 the longest step, the typical, slow and fast sine decks ran through (three
 signoff sim runs), but in the CI run the slow wake deck still stopped at
-27.5 us with the same step size, naming INV2. That stop is open. The dac_bridges also switch in 200 ps instead of 50 ps,
+27.5 us with the same step size, naming INV2. With chgtol at 1e-15 C
+(entry 18) the slow wake deck ran through (``signoff sim`` of the wake bench
+at slow), but the first cut of the switched supply met the same stop in the
+typical sine run (entry 23), so the cause is still open. The dac_bridges also switch in 200 ps instead of 50 ps,
 about the edge of a kit gate; the typical deck cut at 8 us ran through with
 that change alone.
 
@@ -328,3 +331,18 @@ a step of 1.25e-21 s (``signoff sim`` of the sine bench at typ), and its
 logic_wake deck stopped at fast at every CLK or DEC edge after the release.
 The switched supply is kept out of the netlist until these stops are
 understood.
+
+24 Typical sine run stopped in CI
+=================================
+
+In the CI run of the re-sized core the co-simulated sine run at typ stopped
+with "timestep too small" at 36.5 us, at a step of 1.25e-21 s and naming
+VREF, in the middle of a decision (about 300 ns after LAUNCH rose). Its rows
+function_typ, function at typ and power got no figure. The same deck run by
+hand outside signoff, with the kit's spiceinit, ran for 26 minutes of CPU,
+three times the analysis time at which the CI run had stopped, and was then
+ended without having stopped. Variants without chgtol, with rshunt and with
+a 0.8 ns longest step were ended at the same time, so they show nothing.
+Stops of this size met the typical sine run twice in this work (here and
+entry 23) and the slow wake and noise decks before, always where an edge
+regenerates. The cause is open.

@@ -39,7 +39,7 @@ The blocks and their connections are shown below.
 | sample_switch | `spice/sample_switch.spice` | two CMOS transmission gates in series, middle nodes clamped in hold, X reset |
 | dac_array | `spice/dac_array.spice` (from `spice/dac_array.tcl`) | two 5-bit arrays of unit cap_cmim and a bridge |
 | dac_driver | `spice/dac_driver.spice` | one inverter on VREF for each bottom plate |
-| comparator_core | `spice/comparator_core.spice` | input transistor on T, CUR-weighted mirror, alternately starved chain of INV-coded length, latch |
+| comparator_core | `spice/comparator_core.spice`, drawn by `layout/comparator_core.tcl` | PMOS follower on T driving a thick-oxide transconductor, CUR-weighted mirror, alternately starved chain of INV-coded length, latch |
 | buffer_chain | `spice/buffer_chain.spice` | DEL-coded fine delay |
 | decision_ff | `spice/decision_ff.spice` | decision flip-flop |
 | sar_logic | `rtl/sar_logic.sv`, `cosim/` | control, synthesized onto sg13g2_stdcell; in the converter benches its cell netlist runs in Icarus through d_cosim |
