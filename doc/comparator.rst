@@ -231,30 +231,30 @@ switch between its ends or when DEL does not reach the next CUR step.
 6 Figures
 ---------
 
-The figures below were measured on the schematic (sg13_lv and sg13_hv,
-estimated wire loads), each bench at one corner with ``signoff sim
-signoff/doudel.toml BENCH --corner C``. The trim codes are written as CUR,
-INV, DEL, and the spare is that of the coarse range at its long and short
-ends (section 5).
+The figures below come from the CI run of 2026-12-24 23:46 UTC
+(``signoff run signoff/doudel.toml``), on the schematic (sg13_lv and
+sg13_hv devices with junction areas; the core without wire loads, because
+its layout is drawn). The trim codes are written as CUR, INV, DEL.
 
 =============================== =========================== ==================
 Figure                          Value                       Bench
 =============================== =========================== ==================
-Trip-point error after trim     0.07 mV, 8, 3, 0            trim, typ
-Trip-point error after trim     0.54 mV, 12, 3, 1           trim, slow
-Trip-point error after trim     0.38 mV, 13, 3, 5           trim, fast
-Coarse spare, long and short    117 and 53 %                trim, typ
-Coarse spare, long and short    139 and 48 %                trim, slow
-Coarse spare, long and short    145 and 47 %                trim, fast
-Untrimmed error, middle code    66.3, 74.8, 92.1 mV         trim, typ, slow, fast
-Input-referred noise (.noise)   0.560, 0.540 LSB            noise, typ and fast
+Trip-point error after trim     0.93 mV, 3, 3, 2            trim, typ
+Trip-point error after trim     0.23 mV, 5, 3, 2            trim, slow
+Trip-point error after trim     0.38 mV, 7, 3, 1            trim, fast
+Mismatch samples at typ         0.008 to 1.242 mV           trim, 4 of 5 samples
+Untrimmed error, middle code    43.4, 46.2, 71.0 mV         trim, typ, slow, fast
+Input-referred noise (.noise)   0.589, 0.569 LSB            noise, typ and fast
 =============================== =========================== ==================
 
 Every corner trims at INV 3, because the input current moves little across
-the corners. The middle code (8, 4, 8) is one INV step slower than the trimmed
-codes, which makes the untrimmed error larger than the first cut's (17.6, 84.1
-and 42.0 mV). The mismatch samples of the trim bench have not been run on
-this core.
+the corners. The third mismatch sample at typ stopped with "timestep too
+small" in a trial (design failures, entry 24), and the noise bench at slow
+stopped because its lower slope launch did not reach the latch in time.
+With the stage wire estimates of 0.5 fF still in the schematic, the same
+benches gave 0.07, 0.54 and 0.38 mV at codes 8, 3, 0, 12, 3, 1 and 13, 3, 5,
+coarse spares of 117 and 53 % at typ, 139 and 48 % at slow and 145 and 47 %
+at fast, and 0.560 and 0.540 LSB of noise (``signoff sim`` of each bench).
 
 The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis. The bench finds the corner's trim code, measures the delay

@@ -337,12 +337,19 @@ understood.
 
 In the CI run of the re-sized core the co-simulated sine run at typ stopped
 with "timestep too small" at 36.5 us, at a step of 1.25e-21 s and naming
-VREF, in the middle of a decision (about 300 ns after LAUNCH rose). Its rows
-function_typ, function at typ and power got no figure. The same deck run by
+VREF, in the middle of a decision (about 300 ns after LAUNCH rose). In the
+same run the wake deck at typ stopped at 120.0 us, also naming VREF, and one
+trim trial of the third mismatch sample at typ at 216 ns, naming the kit
+buffer that drives DCLK, both at the same relative step size. The rows
+function_typ, function, first_conversion, first_done_complete and power at
+typ and trip_error_mismatch got no figure, while every run at slow and fast
+finished. The same deck run by
 hand outside signoff, with the kit's spiceinit, ran for 26 minutes of CPU,
 three times the analysis time at which the CI run had stopped, and was then
 ended without having stopped. Variants without chgtol, with rshunt and with
 a 0.8 ns longest step were ended at the same time, so they show nothing.
 Stops of this size met the typical sine run twice in this work (here and
 entry 23) and the slow wake and noise decks before, always where an edge
-regenerates. The cause is open.
+regenerates. In this run they came only at typ, after the input stage was
+re-sized, whose follower bias and clamp had met such stops in the noise
+decks (entry 21). The cause is open.

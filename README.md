@@ -50,46 +50,50 @@ The datasheets of the blocks are in `doc/` (`dac.rst`, `comparator.rst`,
 ## 2 Results
 
 The figures below are from `signoff run signoff/doudel.toml`, run whole by
-`.ci/run` in a clean clone (2026-12-24, 18:00 to 18:50 UTC), on the schematics: sg13_lv devices
-with junction areas, estimated wire loads, the control as its synthesized
-cell netlist co-simulated in Icarus with the kit's Liberty delays, and its
-boundary cells at transistor level. None is from an extracted layout or from
-the model, neither of which exists yet. A bench at one corner is repeated by
-`signoff sim signoff/doudel.toml BENCH --corner X`. Rows not met or without a
-figure stand in `signoff/pending` with the reason.
+`.ci/run` in a clean clone of commit 771575f (2026-12-24 23:46 to 2026-12-25
+00:52 UTC), on the schematics: sg13_lv and sg13_hv devices with junction
+areas, estimated wire loads outside the comparator core, the control as its
+synthesized cell netlist co-simulated in Icarus with the kit's Liberty
+delays, and its boundary cells at transistor level. The comparator core is
+drawn and extracted (`signoff/comparator_core.toml`), but the converter
+still runs its schematic, which carries no wire loads because LVS refuses
+them (`signoff/pending`, key drawn_comparator_core). None of the figures is
+from the model, which does not exist yet. That run ended in SIGNOFF FAIL: at
+typ the sine run, the wake run and one of the five trim samples stopped with
+"timestep too small" (design failures, entry 24), so the rows marked below
+have no figure at typ. A bench at one corner is repeated by
+`signoff sim signoff/doudel.toml BENCH --corner X`.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| function_typ, function: code error of a 10 kHz sine at -0.5 dBFS | 3 LSB | 0.48 LSB | 1.31 LSB | 9.98 LSB, not met | sine |
-| static_code_error: 8 DC inputs | 3 LSB | 0.73 LSB | 0.00 LSB | 166.3 LSB, not met | static |
-| first_conversion: first code after PD against steady state | 2 LSB | 0 LSB | run stopped | 5 LSB, not met | wake |
-| first_done_complete (project row): premature DONE pulses | 0 | 0 | run stopped | 0 | wake |
-| power at 100 kS/s | 5 uW at typ | see below | | | sine |
-| powerdown_current, clock running | 500 nA at fast | | | 740.8 nA, not met | powerdown |
-| trip_error after trim | 1.5 mV | 0.85 mV | 0.07 mV | 0.85 mV | trim |
-| trip_error_mismatch, worst of 5 samples at typ | 1.5 mV | 0.54 mV | | | trim |
-| untrimmed trip error, middle code (reported) | | 17.6 mV | 84.1 mV | 42.0 mV | trim |
-| noise_stretch, .noise estimate (stretch) | 0.3 LSB | 0.645 LSB | bench stopped | 0.721 LSB | noise |
-| sampling_settling (project row) | 0.125 LSB | 0.0007 LSB | 0.0006 LSB | 0.004 LSB | settle |
+| function_typ, function: code error of a 10 kHz sine at -0.5 dBFS | 3 LSB | run stopped | 1.24 LSB | 0.72 LSB | sine |
+| static_code_error: 8 DC inputs | 3 LSB | 0.46 LSB | 0.00 LSB | 0.62 LSB | static |
+| first_conversion: first code after PD against steady state | 2 LSB | run stopped | 0 LSB | 2 LSB | wake |
+| first_done_complete (project row): premature DONE pulses | 0 | run stopped | 0 | 0 | wake |
+| power at 100 kS/s | 5 uW at typ | run stopped | | | sine |
+| powerdown_current, clock running | 500 nA at fast | | | 750.7 nA, not met | powerdown |
+| trip_error after trim | 1.5 mV | 0.93 mV | 0.23 mV | 0.38 mV | trim |
+| trip_error_mismatch, 5 samples at typ | 1.5 mV | 0.008 to 1.242 mV, sample 3 stopped | | | trim |
+| untrimmed trip error, middle code (reported) | | 43.4 mV | 46.2 mV | 71.0 mV | trim |
+| noise_stretch, .noise estimate (stretch) | 0.3 LSB | 0.589 LSB | bench stopped | 0.569 LSB | noise |
+| sampling_settling (project row) | 0.125 LSB | 0.0006 LSB | 0.0005 LSB | 0.004 LSB | settle |
 | sndr, dnl, missing_codes, model_agreement | | not built | | | model |
 | logic_bench, logic_reset, flow rows | | not built | | | rtl, flow |
 
-The trim codes (CUR, INV, DEL) were 15, 5, 1 at typ, 15, 2, 0 at slow and
-10, 7, 1 at fast; over the five samples at typ CUR ran from 2 to 15, INV
-from 3 to 5 and DEL from 2 to 4.
-The power row has no figure from this run: the sine bench's transistor run
-of the control stopped at its first time point, because its replayed CLK
-jumped to the supply at time 0. With that fixed, the same run's waveform
-replayed outside signoff gave 1.088 uW for the control, so with the
-analog supply (1.084 uW) and VREF (0.464 uW) of the CI run the converter
-draws 2.64 uW at typ. At fast one sine sample and one static input read a
-decision wrong with T far above the trip point, and the wake bench reads
-5 LSB at 0.97 V (design failures, entry 18). The slow wake run stopped with
-"timestep too small". These rows stand in `signoff/pending`. The planted
-fault (outer_nmos_phase) was caught at typ and fast; at slow the faulted
-deck's operating point failed, so signoff did not count it as caught, and
-the settle bench now starts from gmin stepping (it then reads 395 LSB with
-the fault and 0.0006 LSB without, at slow).
+The trim codes (CUR, INV, DEL) were 3, 3, 2 at typ, 5, 3, 2 at slow and
+7, 3, 1 at fast, and CUR ran from 3 to 5 and DEL from 1 to 3 over the four
+samples at typ that finished. The planted sampling-switch fault was caught.
+The drawn core's configuration passed DRC, LVS and extraction, and its
+planted layout fault was caught. Its delay at the middle code is inside its
+row at every corner (1130, 1275 and 1175 ns), but the fastest code is too
+slow for the trim to reach half a period on the extracted core (525, 743 and
+430 ns against at most 346 ns), which stands in `signoff/pending`.
+
+The wrong decisions of the earlier fast runs were a numerical flip of the
+decision flip-flop, mended by a tighter chgtol in the converter decks
+(design failures, entry 18). The input stage was re-sized for gate current
+and noise, and `make hold` now gives 0.067 LSB at fast (comparator
+datasheet, section 4).
 
 ## 3 Use
 
@@ -119,7 +123,8 @@ off. SIGNOFF OPEN means that everything that failed stands in
 The control's 1430 kit transistors made 86 % of every Newton iteration of the
 first converter decks, so in the sine, static and wake benches the control
 runs as its cell netlist in Icarus through d_cosim (logic datasheet, section
-9). The table below is taken from the CI run of section 2, with every bench
+9). The table below is taken from the earlier CI run (2026-12-24, 18:00 to
+18:50 UTC, first input stage), with every bench
 sharing the machine's 8 cores; each figure is ngspice's analysis time, summed
 over the runs of the bench.
 
@@ -142,3 +147,9 @@ measured with all 8 cores busy. The whole spec group of `signoff run` took
 stopped in this run, the typical sine bench grows by about 19 minutes and
 the whole run stays under 60 minutes. The 240 core-minutes aimed at are not
 met (`signoff/pending`, key cpu_budget).
+
+The CI run of section 2 is not a clean timing. Its spec group took 3757 s of
+wall time, over the 60 minutes allowed, but four more ngspice runs outside
+CI shared the 8 cores for about 26 minutes of it, and one co-simulated
+conversion took 238 to 245 s of analysis under that load. Its table was not
+compiled.
