@@ -263,12 +263,15 @@ mid-transition, and refers the noise of every device to T through the
 delay: the bias network (input stage, both mirrors, NBUP and NBDN)
 integrated from 10 Hz to fclk, each starved stage's own devices up to
 1/(2 tau) of its own delay. The latch, the buffer chain and the flip-flop are
-left out, because T does not move their edges. At fast the PMOS mirror into
+left out, because T does not move their edges. With the stage wire
+estimates still in the schematic, at fast the PMOS mirror into
 NBDN gives 0.350 LSB, the starved stages 0.315, NBUP 0.173, NBDN 0.147 and
 the input stage 0.135 (MIN 0.085, its bias 0.026, GM with its switch 0.101),
 0.540 LSB in all with a flicker share of 31 % and a slope of 2.39 ns/mV. At
 typ the mirror gives 0.367, the stages 0.327, NBUP 0.175, NBDN 0.155 and the
-input stage 0.132 LSB, 0.560 LSB in all with a flicker share of 33 %. The
+input stage 0.132 LSB, 0.560 LSB in all with a flicker share of 33 %. In the
+CI run without them the groups at typ were mirror 0.379, stages 0.351, NBUP
+0.189, NBDN 0.165 and input stage 0.132 LSB. The
 stretch line of the specification is 0.3 LSB, which is not met.
 
 7 Notes
