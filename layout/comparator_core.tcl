@@ -129,6 +129,19 @@ proc dummy {name kind size} {
 # gate contacts at the bottom; one that needs them at the top is placed
 # upside down, because the generator's top contacts come too close to the
 # contact metal of a 0.15 um diffusion.
+# Devices of an interdigitated row, one a letter of pattern. Each letter maps
+# to a mos or dummy call, in which %n stands for the letter's place.
+proc interdigitate {pattern calls} {
+    set devices {}
+    set count 0
+    foreach unit $pattern {
+        incr count
+        set call [dict get $calls $unit]
+        lappend devices [{*}[lreplace $call 1 1 [string map [list %n $count] [lindex $call 1]]]]
+    }
+    return $devices
+}
+
 proc cell {kind w l nf gate_at} {
     global cells
     set key "$kind $w $l $nf $gate_at"
@@ -341,21 +354,15 @@ set pair [list $mirror_w $mirror_l 2]
 set single [list $mirror_w $mirror_l 1]
 set mirror_pattern {D A B A B C4 A B A B A1 C2 C3 C1 A B A B A C4 B A B A D}
 
-set vccs_p {}
-set count 0
-foreach unit $mirror_pattern {
-    incr count
-    switch $unit {
-        D  {lappend vccs_p [dummy XMD$count p $pair]}
-        A  {lappend vccs_p [mos XMPD.$count p $pair NA {VDD NA}]}
-        A1 {lappend vccs_p [mos XMPD.$count p $single NA {VDD NA}]}
-        B  {lappend vccs_p [mos XMU0.$count p $pair NA {VDD NBDN}]}
-        C4 {lappend vccs_p [mos XMU4.$count p $pair NA {VDD U4}]}
-        C3 {lappend vccs_p [mos XMU3 p $pair NA {VDD U3}]}
-        C2 {lappend vccs_p [mos XMU2 p $single NA {VDD U2}]}
-        C1 {lappend vccs_p [mos XMU1 p $size(half_unit) NA {VDD U1}]}
-    }
-}
+set vccs_p [interdigitate $mirror_pattern [dict create \
+    D  [list dummy XMD%n p $pair] \
+    A  [list mos XMPD.%n p $pair NA {VDD NA}] \
+    A1 [list mos XMPD.%n p $single NA {VDD NA}] \
+    B  [list mos XMU0.%n p $pair NA {VDD NBDN}] \
+    C4 [list mos XMU4.%n p $pair NA {VDD U4}] \
+    C3 [list mos XMU3 p $pair NA {VDD U3}] \
+    C2 [list mos XMU2 p $single NA {VDD U2}] \
+    C1 [list mos XMU1 p $size(half_unit) NA {VDD U1}]]]
 lappend vccs_p [mos XMPU p $size(bias_p) NBUP {VDD NBUP}]
 lappend vccs_p [mos XMCLA p $size(clamp) EN {VDD NA}]
 lappend vccs_p [mos XMCLP p $size(clamp) EN {VDD NBUP}]
@@ -372,17 +379,12 @@ set bias_pattern {D N U N1 U1 N D}
 set vccs_n {}
 lappend vccs_n [mos XMCLD n $size(clamp) ENB {VSS ND}]
 lappend vccs_n [mos XMSW n $size(cut) EN {ND NA}]
-set count 0
-foreach unit $bias_pattern {
-    incr count
-    switch $unit {
-        D  {lappend vccs_n [dummy XMDN$count n $bias_pair]}
-        N  {lappend vccs_n [mos XMND.$count n $bias_pair NBDN {VSS NBDN}]}
-        N1 {lappend vccs_n [mos XMND.$count n $bias_single NBDN {VSS NBDN}]}
-        U  {lappend vccs_n [mos XMNU.$count n $bias_pair NBDN {VSS NBUP}]}
-        U1 {lappend vccs_n [mos XMNU.$count n $bias_single NBDN {VSS NBUP}]}
-    }
-}
+lappend vccs_n {*}[interdigitate $bias_pattern [dict create \
+    D  [list dummy XMDN%n n $bias_pair] \
+    N  [list mos XMND.%n n $bias_pair NBDN {VSS NBDN}] \
+    N1 [list mos XMND.%n n $bias_single NBDN {VSS NBDN}] \
+    U  [list mos XMNU.%n n $bias_pair NBDN {VSS NBUP}] \
+    U1 [list mos XMNU.%n n $bias_single NBDN {VSS NBUP}]]]
 lappend vccs_n [mos XMCLN n $size(clamp) ENB {VSS NBDN}]
 foreach k {1 2 3 4} {
     lappend vccs_n [mos XMK$k n $size(unit_switch) CUR[expr {$k - 1}] [list NBDN U$k]]
