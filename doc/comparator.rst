@@ -86,8 +86,13 @@ so each launch starts from the same state, whatever the idle time before it.
 At launch the kick device KS lifts F to about VDD - Vtn until the first stage
 has switched, because XMFB alone takes about 100 ns to bring F up.
 
-A buffer pair is a long-channel inverter (0.3 um and 0.15 um wide, 5 um long)
-and a minimum inverter that restores the edge. Each DEL segment has a
+A buffer pair is a starved inverter loaded by the gate of an NMOS of 2.5 um
+by 1 um, and a minimum inverter that restores the edge. Its starvers (0.3 um
+and 0.15 um wide, 2 um long) sit at the rails with their gates tied on, and
+minimum switches lie between them and the loaded node, about 2.6 ns a pair at
+typ (a hand run of four pairs outside signoff). The first cut's long-channel inverter (5 um long) had its channel
+turning on under the output node, which threw that node to 2.1 V and -0.8 V
+at each edge (design failures, entry 25). Each DEL segment has a
 transmission-gate bypass. The flip-flop has a slow output stage (0.5 um long)
 so that DEC outlasts the hold time of the registers clocked by the same edge.
 

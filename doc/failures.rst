@@ -352,4 +352,43 @@ Stops of this size met the typical sine run twice in this work (here and
 entry 23) and the slow wake and noise decks before, always where an edge
 regenerates. In this run they came only at typ, after the input stage was
 re-sized, whose follower bias and clamp had met such stops in the noise
-decks (entry 21). The cause is open.
+decks (entry 21). The cause was found later (entry 25).
+
+25 Newton iterations left at nan, and a buffer pair thrown past the rails
+=========================================================================
+
+The CI's typical sine deck, rerun by hand outside signoff in the same folder
+with ngspice's debug notes on, stopped at the same time (36.548 us) and
+reported nodes at nan just before "timestep too small". A Newton iteration
+had failed on a step across an edge, and ngspice starts the next, shorter
+try from the last iterate, not from the last accepted point, so once a node
+is nan every try fails down to the smallest step. The failed iterations come
+where ngspice's chgtol of 10 fC lets the truncation error ignore nodes of a
+few fF: steps of 0.1 to 0.4 ns crossed the latch's regeneration or the reset
+of the chain and the kit buffers in one go. The named node is only the first
+that failed the convergence test.
+
+Runs of copies of one trim trial deck, by hand outside signoff, with the
+input stepped by 0.1 mV from 0.470 V, measured how often this happens. At typ
+(mismatch sample 2, code CUR 3, INV 3, DEL 2), 4 of 252 runs stopped with
+ngspice's default chgtol, three as the latch regenerated and one as the reset
+crossed the buffer chain, and none of 252 with chgtol at 0.1 fC; the mean
+analysis time went from 15.8 to 35.8 s. With KLU 1 of the first 214 stopped.
+At fast (a trial of the fast search) 3 of the first 216 stopped, all as
+LAUNCH fell, so the stops are not particular to typ. One conversion of the
+CI's static deck at typ took 177.6 s of analysis at 1 fC and 255.0 s at
+0.1 fC, with the same code (46). The converter decks and the trim decks,
+which also feed the noise bench's slope runs, now set chgtol to 0.1 fC; the
+control's power run, which has no comparator, keeps ngspice's default.
+
+The same runs showed the first cut's buffer pair, a long-channel inverter
+(5 um long), throwing its output node to 2.1 V and -0.84 V at each edge (a
+hand run of four pairs at typ): the channel that turns on under the output
+takes or gives its charge there, on a node of about 1 fF. Each pair is now a
+starved inverter with its starvers at the rails, minimum switches next to
+the output and a 2.5 um by 1 um NMOS gate as its load; its output stays
+between -0.01 and 1.21 V in the same run. ``signoff sim`` of the trim bench
+with the new pair gave trip errors of 0.227, 1.242 and 0.305 mV at typ, slow
+and fast (schematic), and two of the five typical mismatch samples still
+stopped, before chgtol was changed.
+

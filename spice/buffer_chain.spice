@@ -3,11 +3,17 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* One DEL step: a slow inverter and a restoring one
+* One DEL step: a starved inverter loaded by a gate, and a restoring one
 * ------------------------------------------------------------------------------
+* The starvers sit at the rails with their gates tied on, so the node B sees
+* only the small switches' overlap and no channel that turns on under it. A
+* long-channel inverter on B had thrown B to 2.1 V and -0.8 V at each edge.
 .subckt buffer_chain_pair A Y VDD VSS
-XMPS    B    A    VDD  VDD  sg13_lv_pmos w=0.3u  l=5u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long channel sets the step
-XMNS    B    A    VSS  VSS  sg13_lv_nmos w=0.15u l=5u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ long channel sets the step
+XMPR    P    VSS  VDD  VDD  sg13_lv_pmos w=0.3u  l=2u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ starver, always on, sets the rising step
+XMPW    B    A    P    VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ switch, minimum so it loads A little
+XMNW    B    A    N    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ switch, minimum
+XMNR    N    VDD  VSS  VSS  sg13_lv_nmos w=0.15u l=2u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ starver, always on, sets the falling step
+XMC     VSS  B    VSS  VSS  sg13_lv_nmos w=2.5u  l=1u    ng=1 as=0.850p ad=0.850p ps=5.68u pd=5.68u  $ gate load, about 2.6 ns a pair at typ
 XMPF    Y    B    VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ restores the edge for the next step
 XMNF    Y    B    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ restores the edge for the next step
 XCW1    B    VSS  cparasitic c=0.3f                                                                    $ wire, about 6 um of Metal1
