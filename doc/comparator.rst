@@ -89,10 +89,12 @@ has switched, because XMFB alone takes about 100 ns to bring F up.
 A buffer pair is a starved inverter loaded by the gate of an NMOS of 2.5 um
 by 1 um, and a minimum inverter that restores the edge. Its starvers (0.3 um
 and 0.15 um wide, 2 um long) sit at the rails with their gates tied on, and
-minimum switches lie between them and the loaded node, about 2.6 ns a pair at
-typ (a hand run of four pairs outside signoff). The first cut's long-channel inverter (5 um long) had its channel
-turning on under the output node, which threw that node to 2.1 V and -0.8 V
-at each edge (design failures, entry 25). Each DEL segment has a
+minimum switches lie between them and the loaded node: 2.6 ns a pair at typ,
+from the DEL 0 and DEL 15 delays of section 8. The first cut's long-channel
+inverter (5 um long) had its channel turning on under the output node, which
+threw that node to 2.1 V and -0.8 V at each edge (design failures, entry
+25). The thin-oxide gate loads leak about 155 nA in power-down at fast
+(entry 26). Each DEL segment has a
 transmission-gate bypass. The flip-flop has a slow output stage (0.5 um long)
 so that DEC outlasts the hold time of the registers clocked by the same edge.
 
@@ -236,7 +238,7 @@ switch between its ends or when DEL does not reach the next CUR step.
 6 Figures
 ---------
 
-The figures below come from the CI run of 2026-12-24 23:46 UTC
+The figures below come from the CI run of f497ed5, 2026-12-25 03:47 UTC
 (``signoff run signoff/doudel.toml``), on the schematic (sg13_lv and
 sg13_hv devices with junction areas; the core without wire loads, because
 its layout is drawn). The trim codes are written as CUR, INV, DEL.
@@ -244,18 +246,21 @@ its layout is drawn). The trim codes are written as CUR, INV, DEL.
 =============================== =========================== ==================
 Figure                          Value                       Bench
 =============================== =========================== ==================
-Trip-point error after trim     0.93 mV, 3, 3, 2            trim, typ
-Trip-point error after trim     0.23 mV, 5, 3, 2            trim, slow
-Trip-point error after trim     0.38 mV, 7, 3, 1            trim, fast
-Mismatch samples at typ         0.008 to 1.242 mV           trim, 4 of 5 samples
-Untrimmed error, middle code    43.4, 46.2, 71.0 mV         trim, typ, slow, fast
-Input-referred noise (.noise)   0.589, 0.569 LSB            noise, typ and fast
+Trip-point error after trim     0.93 mV, 3, 3, 1            trim, typ
+Trip-point error after trim     0.70 mV, 5, 3, 1            trim, slow
+Trip-point error after trim     0.15 mV, 7, 3, 1            trim, fast
+Mismatch samples at typ         0.46 to 1.01 mV             trim, 5 samples
+Untrimmed error, middle code    45.2, 50.4, 72.4 mV         trim, typ, slow, fast
+Input-referred noise (.noise)   0.589, 0.647, 0.568 LSB     noise, typ, slow, fast
 =============================== =========================== ==================
 
 Every corner trims at INV 3, because the input current moves little across
-the corners. The third mismatch sample at typ stopped with "timestep too
-small" in a trial (design failures, entry 24), and the noise bench at slow
-stopped because its lower slope launch did not reach the latch in time.
+the corners. The mismatch samples trimmed at CUR 2 to 5 and DEL 0 to 3. In
+the CI run before, with the long-channel buffer pairs and ngspice's default
+chgtol in the trim decks, the third mismatch sample at typ stopped with
+"timestep too small" and the noise bench at slow stopped because its lower
+slope launch did not reach the latch in time (design failures, entries 24
+and 25).
 With the stage wire estimates of 0.5 fF still in the schematic, the same
 benches gave 0.07, 0.54 and 0.38 mV at codes 8, 3, 0, 12, 3, 1 and 13, 3, 5,
 coarse spares of 117 and 53 % at typ, 139 and 48 % at slow and 145 and 47 %
@@ -275,8 +280,9 @@ the input stage 0.135 (MIN 0.085, its bias 0.026, GM with its switch 0.101),
 0.540 LSB in all with a flicker share of 31 % and a slope of 2.39 ns/mV. At
 typ the mirror gives 0.367, the stages 0.327, NBUP 0.175, NBDN 0.155 and the
 input stage 0.132 LSB, 0.560 LSB in all with a flicker share of 33 %. In the
-CI run without them the groups at typ were mirror 0.379, stages 0.351, NBUP
-0.189, NBDN 0.165 and input stage 0.132 LSB. The
+CI run of f497ed5, without them, the groups at typ were mirror 0.379, stages
+0.351, NBUP 0.189, NBDN 0.165 and input stage 0.132 LSB, and at slow mirror
+0.417, stages 0.390, NBUP 0.196, NBDN 0.178 and input stage 0.151 LSB. The
 stretch line of the specification is 0.3 LSB, which is not met.
 
 7 Notes
@@ -285,8 +291,9 @@ stretch line of the specification is 0.3 LSB, which is not met.
 The latch stops S near the inverter threshold once the VCCS is cut, so when
 LAUNCH falls the latch output rises at once and D falls about 2 ns after R at
 typ with DEL = 1. The flip-flop samples D within about 1 ns of DCLK rising,
-so the hold margin is about 1 ns at typ. It has not been measured at the fast
-corner with DEL = 0.
+so the hold margin is about 1 ns at typ. These times were read with the first
+cut's buffer pairs and have not been read again with the redrawn ones, nor at
+the fast corner with DEL = 0.
 
 8 Layout of the core
 --------------------
@@ -407,22 +414,27 @@ The delay must let the coarse trim, with its 20 % spare at each end, reach
 the window that DEL leaves in half a period. Taking the starved delay as
 pairs over current, the longest coarse code is 1.786 times the middle one
 and the shortest 0.243 times. With the buffer chain's delay at DEL 0 and 15
-from the same bench, the tightest bounds over the corners are
+from the same bench, the tightest bounds over the corners were
 (416.7 - 30.3) / (1.786 / 1.2) = 260 ns and
-(416.7 - 1.92) / (0.243 x 1.2) = 1420 ns.
+(416.7 - 1.92) / (0.243 x 1.2) = 1420 ns with the first cut's buffer pairs,
+and the row keeps them. With the redrawn pairs (DEL 15 at 36.15 ns at fast,
+DEL 0 at 0.86 ns at slow) the same reckoning gives 256 and 1426 ns, so the
+row lies inside.
 
-The extracted delays below come from ``signoff run signoff/comparator_core.toml
--j 2`` on the extracted layout, as do the buffer chain's delays at DEL 0 and
-15. The schematic delays come from ``signoff sim signoff/comparator_core.toml
-core_delay --corner CORNER --schematic``, on the schematic, which carries no
-wire loads.
+The extracted delays below come from the ``signoff run
+signoff/comparator_core.toml`` of the CI run of f497ed5 on the extracted
+layout, as do the buffer chain's delays at DEL 0 and 15, which are those of
+the redrawn pairs on the chain's schematic. The schematic delays come from
+``signoff sim signoff/comparator_core.toml core_delay --corner CORNER
+--schematic``, on the schematic, which carries no wire loads; they were run
+before the pairs were redrawn, which load the core's output as before.
 
 ======= ================ ================ =============== ===============
 Corner  Extracted (ns)   Schematic (ns)   DEL 0 (ns)      DEL 15 (ns)
 ======= ================ ================ =============== ===============
-typ     1129.6           518.5            1.08            34.60
-slow    1274.8           515.4            1.92            43.86
-fast    1174.8           597.8            0.71            30.30
+typ     1129.8           518.5            0.48            40.15
+slow    1274.9           515.4            0.86            58.52
+fast    1174.9           597.8            0.32            36.15
 ======= ================ ================ =============== ===============
 
 The row is met at every corner on the extracted core, with 145 ns to spare

@@ -84,7 +84,7 @@ The following table lists the faults, their fixes and the runs that cover them.
        Budget 250 nA, itemised.
      - powerdown bench (rows powerdown_current and the stretch row), which
        prints each supply's current.
-     - Open, listed: CLK is stopped at the pin, but powerdown_current is 740.8 nA at fast (CI run), most of it leakage of the control's kit cells.
+     - Open, listed: CLK is stopped at the pin, but powerdown_current is 923.1 nA at fast (CI run of f497ed5), 640.7 nA of it leakage of the control's kit cells and about 155 nA the buffer pairs' gate loads (design failures, entry 26).
    * - R6
      - Fifteen CUR input units on T (7.5 um2 of gate) convert their
        nonlinear charge with the signal, about 2.6 LSB rms.
@@ -120,7 +120,7 @@ The following table lists the faults, their fixes and the runs that cover them.
      - DATA and stored-bit registers clock-gated. Logic line taken from the
        kit's Liberty clock energies.
      - sine bench (row power), which prints logic, analog and VREF power.
-     - The CI run gave no power figure (the control's transistor run stopped at its first point, fixed since); on its waveform the control drew 1.088 uW, 2.64 uW in all with the analog 1.084 and VREF 0.464 uW (README, section 2).
+     - Met: 2.89 uW at typ in the CI run of f497ed5, the control's transistor run 1.09 uW, analog 1.33 uW and VREF 0.47 uW (README, section 2).
 
 3 Second reading
 ================
@@ -220,7 +220,7 @@ table lists the faults found, with the runs that cover them.
        the header, isolation and detector gave 189.3 nA at fast in the
        powerdown bench, but with it the co-simulated typical sine run stopped
        with 'timestep too small' at 27.4 us, so it is not in the netlist;
-       powerdown_current 740.8 nA at fast (CI run).
+       powerdown_current 923.1 nA at fast (CI run of f497ed5).
    * - S4
      - VREF behind 10 Ohm with only junctions on it stops the slow runs with
        "timestep too small"; the repeat with abstol 1e-10 A is another
@@ -230,7 +230,7 @@ table lists the faults found, with the runs that cover them.
        repeated with looser tolerances.
      - sine and static benches at slow (rows function, static_code_error).
      - Fixed in the circuit: 1.95 pF of cap_cmim in dac_driver, and no run
-       is repeated. The slow sine and static runs now finish (CI run), but some decks still stop on VREF (listed as vref_stop).
+       is repeated. The stops that named VREF were Newton iterations left at nan (design failures, entry 25); with chgtol at 0.1 fC no run of the CI run of f497ed5 stopped. Two recorded runs outside CI that stopped are not rerun (listed as vref_stop).
    * - S5
      - The trim bench holds T on the 1 kOhm source, so the input device's
        channel charge at launch (about 0.47 mV on a floating top plate) is

@@ -390,5 +390,20 @@ the output and a 2.5 um by 1 um NMOS gate as its load; its output stays
 between -0.01 and 1.21 V in the same run. ``signoff sim`` of the trim bench
 with the new pair gave trip errors of 0.227, 1.242 and 0.305 mV at typ, slow
 and fast (schematic), and two of the five typical mismatch samples still
-stopped, before chgtol was changed.
+stopped, before chgtol was changed. In the CI run of f497ed5, with both
+changes, no run stopped at any corner or sample.
+
+26 Gate loads of the buffer pairs leak in power-down
+====================================================
+
+The same CI run gave 923.1 nA of power-down current at fast, against 750.7 nA
+before the buffer pairs were redrawn; the analog supply carried 278.3 nA of
+it. Each pair's load is the gate of a thin-oxide NMOS of 2.5 um2, and a gate
+held high at 1.32 V and 70 C tunnels through its oxide. With the pairs'
+switches made 0.5 um long, adding gate area, the analog share rose to
+323.3 nA, and with the loads made thick-oxide NMOS of the same size it fell
+to 123.3 nA (``signoff sim`` of the powerdown bench at fast, schematic, one
+run each), so the loads leak about 155 nA. A thick-oxide load has less
+capacitance for its area, so the pair must be re-sized to keep its step; the
+change waits for the trim and converter runs it needs.
 

@@ -50,49 +50,56 @@ The datasheets of the blocks are in `doc/` (`dac.rst`, `comparator.rst`,
 ## 2 Results
 
 The figures below are from `signoff run signoff/doudel.toml`, run whole by
-`.ci/run` in a clean clone of commit 771575f (2026-12-24 23:46 to 2026-12-25
-00:52 UTC), on the schematics: sg13_lv and sg13_hv devices with junction
-areas, estimated wire loads outside the comparator core, the control as its
+`.ci/run` in a clean clone of commit f497ed5 (2026-12-25, 03:47 to 05:00
+UTC), on the schematics: sg13_lv and sg13_hv devices with junction areas,
+estimated wire loads outside the comparator core, the control as its
 synthesized cell netlist co-simulated in Icarus with the kit's Liberty
 delays, and its boundary cells at transistor level. The comparator core is
 drawn and extracted (`signoff/comparator_core.toml`), but the converter
 still runs its schematic, which carries no wire loads because LVS refuses
 them (`signoff/pending`, key drawn_comparator_core). None of the figures is
-from the model, which does not exist yet. That run ended in SIGNOFF FAIL: at
-typ the sine run, the wake run and one of the five trim samples stopped with
-"timestep too small" (design failures, entry 24), so the rows marked below
-have no figure at typ. A bench at one corner is repeated by
-`signoff sim signoff/doudel.toml BENCH --corner X`.
+from the model, which does not exist yet. Every run finished; the result was
+SIGNOFF OPEN, with every failed row in `signoff/pending`. A bench at one
+corner is repeated by `signoff sim signoff/doudel.toml BENCH --corner X`.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| function_typ, function: code error of a 10 kHz sine at -0.5 dBFS | 3 LSB | run stopped | 1.24 LSB | 0.72 LSB | sine |
-| static_code_error: 8 DC inputs | 3 LSB | 0.46 LSB | 0.00 LSB | 0.62 LSB | static |
-| first_conversion: first code after PD against steady state | 2 LSB | run stopped | 0 LSB | 2 LSB | wake |
-| first_done_complete (project row): premature DONE pulses | 0 | run stopped | 0 | 0 | wake |
-| power at 100 kS/s | 5 uW at typ | run stopped | | | sine |
-| powerdown_current, clock running | 500 nA at fast | | | 750.7 nA, not met | powerdown |
-| trip_error after trim | 1.5 mV | 0.93 mV | 0.23 mV | 0.38 mV | trim |
-| trip_error_mismatch, 5 samples at typ | 1.5 mV | 0.008 to 1.242 mV, sample 3 stopped | | | trim |
-| untrimmed trip error, middle code (reported) | | 43.4 mV | 46.2 mV | 71.0 mV | trim |
-| noise_stretch, .noise estimate (stretch) | 0.3 LSB | 0.589 LSB | bench stopped | 0.569 LSB | noise |
+| function_typ, function: code error of a 10 kHz sine at -0.5 dBFS | 3 LSB | 0.76 LSB | 1.24 LSB | 0.72 LSB | sine |
+| static_code_error: 8 DC inputs | 3 LSB | 0.58 LSB | 0.00 LSB | 0.62 LSB | static |
+| first_conversion: first code after PD against steady state | 2 LSB | 0 LSB | 0 LSB | 2 LSB | wake |
+| first_done_complete (project row): premature DONE pulses | 0 | 0 | 0 | 0 | wake |
+| power at 100 kS/s | 5 uW at typ | 2.89 uW | | | sine |
+| powerdown_current, clock running | 500 nA at fast | | | 923.1 nA, not met | powerdown |
+| trip_error after trim | 1.5 mV | 0.93 mV | 0.70 mV | 0.15 mV | trim |
+| trip_error_mismatch, 5 samples at typ | 1.5 mV | 0.46 to 1.01 mV | | | trim |
+| untrimmed trip error, middle code (reported) | | 45.2 mV | 50.4 mV | 72.4 mV | trim |
+| noise_stretch, .noise estimate (stretch) | 0.3 LSB | 0.589 LSB | 0.647 LSB | 0.568 LSB | noise |
 | sampling_settling (project row) | 0.125 LSB | 0.0006 LSB | 0.0005 LSB | 0.004 LSB | settle |
 | sndr, dnl, missing_codes, model_agreement | | not built | | | model |
 | logic_bench, logic_reset, flow rows | | not built | | | rtl, flow |
 
-The trim codes (CUR, INV, DEL) were 3, 3, 2 at typ, 5, 3, 2 at slow and
-7, 3, 1 at fast, and CUR ran from 3 to 5 and DEL from 1 to 3 over the four
-samples at typ that finished. The planted sampling-switch fault was caught.
-The drawn core's configuration passed DRC, LVS and extraction, and its
-planted layout fault was caught. Its delay at the middle code is inside its
-row at every corner (1130, 1275 and 1175 ns), but the fastest code is too
-slow for the trim to reach half a period on the extracted core (525, 743 and
-430 ns against at most 346 ns), which stands in `signoff/pending`.
+The power at typ is 2.89 uW: the analog supply 1.33 uW, VREF 0.47 uW and
+the control's transistor netlist 1.09 uW, run on the CLK, PD and DEC of the
+same conversions, in place of the boundary cells (0.12 uW in the converter
+deck) that stand in for its gates. The trim codes (CUR, INV,
+DEL) were 3, 3, 1 at typ, 5, 3, 1 at slow and 7, 3, 1 at fast, and CUR ran
+from 2 to 5 and DEL from 0 to 3 over the five samples at typ. The planted
+sampling-switch fault was caught. The drawn core's configuration passed DRC,
+LVS and extraction, and its planted layout fault was caught. Its delay at the
+middle code is inside its row at every corner (1130, 1275 and 1175 ns), but
+the fastest code is too slow for the trim to reach half a period on the
+extracted core (525, 743 and 429 ns against at most 346 ns), which stands in
+`signoff/pending`.
 
-The wrong decisions of the earlier fast runs were a numerical flip of the
-decision flip-flop, mended by a tighter chgtol in the converter decks
-(design failures, entry 18). The input stage was re-sized for gate current
-and noise, and `make hold` now gives 0.067 LSB at fast (comparator
+The runs that stopped with "timestep too small" in earlier CI runs were
+Newton iterations left at nan, from which ngspice starts every shorter try;
+the converter and trim decks now set chgtol to 0.1 fC, so that the
+truncation error watches the comparator's few-fF nodes (design failures,
+entry 25). The buffer pairs were redrawn as starved inverters with a gate
+load, because the first cut's long-channel inverters threw their outputs
+past the rails; their thin-oxide gate loads raised the power-down current
+from 750.7 to 923.1 nA at fast (entry 26). The input stage was re-sized for
+gate current and noise, and `make hold` gives 0.067 LSB at fast (comparator
 datasheet, section 4).
 
 ## 3 Use
@@ -123,33 +130,27 @@ off. SIGNOFF OPEN means that everything that failed stands in
 The control's 1430 kit transistors made 86 % of every Newton iteration of the
 first converter decks, so in the sine, static and wake benches the control
 runs as its cell netlist in Icarus through d_cosim (logic datasheet, section
-9). The table below is taken from the earlier CI run (2026-12-24, 18:00 to
-18:50 UTC, first input stage), with every bench
-sharing the machine's 8 cores; each figure is ngspice's analysis time, summed
-over the runs of the bench.
+9). The table below is taken from the CI run of section 2, with every bench
+sharing the machine's 8 cores and nothing else running; each figure is
+ngspice's analysis time, summed over the runs of the bench.
 
 | Bench | Runs at each corner | Corners | Samples | CPU at typ | CPU at slow | CPU at fast | Core-minutes |
 |---|---|---|---|---|---|---|---|
-| sine | trim search, 10 conversions; at typ also the control's transistor run | 3 | - | 1499 s (the control's run stopped; 1140 s when repeated outside signoff) | 1386 s | 1494 s | 92 |
-| static | trim search, 8 conversions | 3 | - | 1281 s | 1152 s | 1293 s | 62 |
-| wake | trim search, 6 conversions after three 20 us power-downs | 3 | - | 1360 s | 493 s (stopped) | 1311 s | 53 |
-| trim | trim search and two trip bisections | 3 | 1 + 5 at typ | 617 s, samples 637 to 641 s | 567 s | 576 s | 83 |
-| noise | trim search, two slope launches, .noise decks | 3 | - | 355 s | 269 s (stopped) | 354 s | 16 |
-| powerdown, settle | one deck each | 3 | - | 116 s | 116 s | 152 s | 6 |
+| sine | trim search, 10 conversions; at typ also the control's transistor run (970 s) | 3 | - | 3068 s | 2152 s | 1968 s | 120 |
+| static | trim search, 8 conversions | 3 | - | 1858 s | 1889 s | 1750 s | 92 |
+| wake | trim search, 6 conversions after three 20 us power-downs | 3 | - | 1844 s | 1896 s | 1714 s | 91 |
+| trim | trim search and two trip bisections | 3 | 1 + 5 at typ | 1088 s, samples 1109 to 1144 s | 1114 s | 1026 s | 148 |
+| noise | trim search, two slope launches, .noise decks | 3 | - | 611 s | 663 s | 585 s | 31 |
+| powerdown, settle | one deck each | 3 | - | 92 s | 77 s | 110 s | 5 |
 | fault outer_nmos_phase | settle, each corner | 3 | - | | | | 4 |
-| Total | | | | | | | about 317 |
+| Total | | | | | | | about 490 |
 
-One trim search took 206 to 272 s (the benches' `search_cpu_s`), and one
-co-simulated conversion 100 to 115 s of analysis (`analysis_s_per_conversion`
-of the sine bench), against the 4 minutes and 75 s aimed at; both were
-measured with all 8 cores busy. The whole spec group of `signoff run` took
-2522 s of wall time and the fault 116 s; with the control's power run, which
-stopped in this run, the typical sine bench grows by about 19 minutes and
-the whole run stays under 60 minutes. The 240 core-minutes aimed at are not
-met (`signoff/pending`, key cpu_budget).
-
-The CI run of section 2 is not a clean timing. Its spec group took 3757 s of
-wall time, over the 60 minutes allowed, but four more ngspice runs outside
-CI shared the 8 cores for about 26 minutes of it, and one co-simulated
-conversion took 238 to 245 s of analysis under that load. Its table was not
-compiled.
+One trim search took 419 to 477 s (the benches' `search_cpu_s`), and one
+co-simulated conversion 143 to 158 s of analysis (`analysis_s_per_conversion`
+of the sine bench), against the 4 minutes and 75 s aimed at. The spec group
+of `signoff run` took 4141 s of wall time and the fault 90 s, and the whole
+`.ci/run` 72.5 minutes, over the 60 minutes allowed. The drawn core's
+configuration added 436 s of analysis. chgtol at 0.1 fC made the trim
+trials about 2.3 times and the converter decks about 1.4 times slower (hand
+runs, design failures, entry 25). Neither the 240 core-minutes aimed at nor
+the 60 minutes are met (`signoff/pending`, key cpu_budget).
