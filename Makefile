@@ -126,6 +126,7 @@ extremes: build
 
 # Each block's shortest bench at the crossed corners of recorded/crossings.toml;
 # the benches run in parallel under make -j, the corners of one bench in turn.
+# Mismatch samples stay at typ in CI, so the crossings run none.
 CROSSINGS        := slow_hot fast_low slow_bcs fast_wcs
 CROSSING_BENCHES := settle weights hold trim powerdown
 
@@ -134,7 +135,7 @@ crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
 crossings-%: build
 	@mkdir -p build/crossings
 	status=0; for corner in $(CROSSINGS); do \
-	    signoff sim recorded/crossings.toml $* --corner $$corner || status=1; \
+	    signoff sim recorded/crossings.toml $* --corner $$corner --samples 0 || status=1; \
 	done > build/crossings/$*.log 2>&1; cat build/crossings/$*.log; exit $$status
 
 clean:
