@@ -78,6 +78,9 @@ xf1    f1    smp low low low low low high low vref vdd 0 front
 
 .save v(xv0t25.t) v(xv0t75.t) v(xv1t25.t) v(xv1t75.t) v(xb0t25.t) v(xb0t75.t)
 + v(xf0.t) v(xf028.t) v(xf972.t) v(xf1.t) v(xv0t25.x)
+* At the slow crossings (ss, 1.08 V) the plain Newton run of the operating
+* point failed; gmin stepping from the start finds it (make crossings).
+.option noopiter
 .tran 1n {tc+150n+8.3u+10n} 0 20n
 
 .meas tran v0t25_start find v(xv0t25.t) at={tc+150n}

@@ -59,6 +59,9 @@ xbit0  smp down low  low  low  low  low  low  low  low  high vref vdd 0 front le
 
 .save v(xbit9.t) v(xbit8.t) v(xbit7.t) v(xbit6.t) v(xbit5.t)
 + v(xbit4.t) v(xbit3.t) v(xbit2.t) v(xbit1.t) v(xbit0.t)
+* At the slow crossings (ss, 1.08 V) the plain Newton run of the operating
+* point failed; gmin stepping from the start finds it (make crossings).
+.option noopiter
 .tran 1n {tc+1.2u} 0 5n
 
 .meas tran p9 find v(xbit9.t) at={tc+0.19u}

@@ -407,3 +407,17 @@ run each), so the loads leak about 155 nA. A thick-oxide load has less
 capacitance for its area, so the pair must be re-sized to keep its step; the
 change waits for the trim and converter runs it needs.
 
+27 Operating point of the hold and weights decks at the slow crossings
+======================================================================
+
+At the crossed corners of ``make crossings`` the hold deck stopped at slow
+and hot (ss, 1.08 V, 70 C) and the weights deck at slow and hot and at slow
+devices with fast passives, each with "Transient op failed" from the plain
+Newton start of the operating point. Both decks now set noopiter, as the
+trim and settle decks do, so the operating point starts from gmin stepping.
+Then the hold deck gave a droop of 0.0129 LSB at slow and hot, and the
+weights deck settling residues of 0.0006 and 0.0001 LSB at the two crossings
+(``signoff sim`` of each bench at each crossing, schematic); at slow devices
+with fast passives the hold deck gave 0.0018 LSB before and after the
+change.
+

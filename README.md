@@ -45,7 +45,9 @@ The blocks and their connections are shown below.
 | sar_logic | `rtl/sar_logic.sv`, `cosim/` | control, synthesized onto sg13g2_stdcell; in the converter benches its cell netlist runs in Icarus through d_cosim |
 
 The datasheets of the blocks are in `doc/` (`dac.rst`, `comparator.rst`,
-`logic.rst`).
+`logic.rst`), with the block runs at the crossed corners in `crossings.rst`,
+the design failures in `failures.rst` and the review's status in
+`design_review.rst`.
 
 ## 2 Results
 
@@ -119,7 +121,7 @@ Python module of `$PYTHON_EXE`.
 | `make picture` | renders `doc/comparator_core.png` from the drawn core |
 | `make cosim-check` | the co-simulated control against its transistor netlist, at typ and slow (recorded, outside CI) |
 | `make hold settle weights charge alternate extremes` | recorded block runs outside CI |
-| `make -j5 crossings` | each block's shortest bench at the crossed corners of `recorded/crossings.toml` (slow and hot, fast and hot at 1.08 V, slow devices with fast passives, fast devices with slow passives), logs in `build/crossings/` (recorded, outside CI) |
+| `make -j5 crossings` | each block's shortest bench at the crossed corners of `recorded/crossings.toml` (slow and hot, fast and hot at 1.08 V, slow devices with fast passives, fast devices with slow passives), logs in `build/crossings/` (recorded, outside CI; figures in `doc/crossings.rst`) |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in
