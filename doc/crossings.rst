@@ -6,8 +6,9 @@ doudel crossed corners
 corners that the specification's ranges allow beyond the three of CI
 (``recorded/crossings.toml``; outside CI, recorded here). The figures come
 from ``signoff sim recorded/crossings.toml BENCH --corner CROSSING`` on the
-schematics of commit edc9c4a and its successor, 2026-12-25 05:09 to 05:47
-UTC, with no mismatch samples.
+schematics of commit 8cd3156, with the hold and weights decks of 3e41cb9
+where the failures below say so, 2026-12-25 05:09 to 05:47 UTC, with no
+mismatch samples.
 
 ========== ======= ======= ================= ==================================
 Crossing   Devices Supply  Temperature       Passives (res, cap)

@@ -164,18 +164,11 @@ proc converter::deck {code input power_down stop waveforms step {options {}}} {
 # stored[9] took the new DEC at R3 (codes 768 and 896 for 0.314 and 0.707 V,
 # against 319 and 725 at 1 ns).
 #
-# chgtol is 1e-16 C, not ngspice's 1e-14, which is more than a few-fF gate
-# node holds at full swing, so the truncation error left the comparator's
-# nodes unwatched. With the default, a fast run accepted a 0.14 ns step in
-# which the decision flip-flop's slave flipped while the comparator's latch
-# regenerated (design failures, entry 18). At 1e-15 C the Newton iteration
-# still failed now and then on a step across an edge of the latch or the
-# reset, and its last iterate, with nodes at nan, was where the next try began,
-# so the run stopped with 'timestep too small' (entry 25).
+# chgtol is spice::chgtol (tcl/spice.tcl), as in the trim decks.
 proc converter::run {name code input power_down stop {step 1e-9}} {
     set waveforms [file join [spice::folder] $name.data]
     file delete $waveforms
-    set log [spice::run $name [deck $code $input $power_down $stop $waveforms $step {chgtol=1e-16}]]
+    set log [spice::run $name [deck $code $input $power_down $stop $waveforms $step [list chgtol=$spice::chgtol]]]
     return [list $log [spice::waveforms $waveforms]]
 }
 

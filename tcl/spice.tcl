@@ -4,6 +4,17 @@
 
 namespace eval spice {
     variable count 0
+
+    # Charge tolerance of every deck that holds the comparator, 0.1 fC, not
+    # ngspice's 10 fC, which is more than a few-fF gate node holds at full
+    # swing, so the truncation error left the comparator's nodes unwatched.
+    # With 10 fC a fast run accepted a 0.14 ns step in which the decision
+    # flip-flop's slave flipped while the latch regenerated (design failures,
+    # entry 18); at 1 fC a Newton iteration still failed now and then on a
+    # step across an edge of the latch or the reset, and its last iterate,
+    # with nodes at nan, was where the next try began, so the run stopped with
+    # 'timestep too small' (entry 25).
+    variable chgtol 1e-16
 }
 
 # ------------------------------------------------------------------------------

@@ -230,8 +230,8 @@ proc trim::driven {name initial changes} {
 # 'timestep too small' where the comparator's edge enters the buffer chain.
 # At the slow corner the plain Newton run of the operating point fails for
 # many codes, and ngspice then gives up with every node nan; starting from
-# gmin stepping reaches it, so the deck sets noopiter. chgtol is 1e-16 C, as
-# in the converter decks (tcl/converter.tcl, converter::run).
+# gmin stepping reaches it, so the deck sets noopiter. chgtol is
+# spice::chgtol (tcl/spice.tcl), as in the converter decks.
 proc trim::deck {code levels idle} {
     variable root
     variable sampling
@@ -324,7 +324,7 @@ proc trim::deck {code levels idle} {
         "cdec      dec            0 5f" \
         "" \
         ".save v(dec) v(t)" \
-        ".option noopiter chgtol=1e-16" \
+        ".option noopiter chgtol=$spice::chgtol" \
         ".tran 1n [time $stop] 0 2n"]
     set index 0
     foreach rise $rises sample $samples {
