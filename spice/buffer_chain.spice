@@ -13,7 +13,7 @@ XMPR    P    VSS  VDD  VDD  sg13_lv_pmos w=0.3u  l=2u    ng=1 as=0.102p ad=0.102
 XMPW    B    A    P    VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ switch, minimum so it loads A little
 XMNW    B    A    N    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ switch, minimum
 XMNR    N    VDD  VSS  VSS  sg13_lv_nmos w=0.15u l=2u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ starver, always on, sets the falling step
-XMC     VSS  B    VSS  VSS  sg13_lv_nmos w=2.5u  l=1u    ng=1 as=0.850p ad=0.850p ps=5.68u pd=5.68u  $ gate load, about 2.6 ns a pair at typ
+XMC     VSS  B    VSS  VSS  sg13_hv_nmos w=4.5u  l=2u    ng=1 as=1.530p ad=1.530p ps=9.68u pd=9.68u  $ thick-oxide gate load, which does not leak, about 2.6 ns a pair at typ
 XMPF    Y    B    VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ restores the edge for the next step
 XMNF    Y    B    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ restores the edge for the next step
 XCW1    B    VSS  cparasitic c=0.3f                                                                    $ wire, about 6 um of Metal1
