@@ -10,6 +10,7 @@ namespace eval trim {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
     variable count   0
     variable seconds 0.0
+    variable decided [dict create]
 
     # Weight of each bit: CUR in 1/32 of the base current, INV in starved
     # pairs, DEL in buffer pairs
@@ -99,27 +100,27 @@ proc trim::answer {trial index} {
     return $value
 }
 
-# Last index of a run of equal answers that starts at index 0 and is followed
-# only by the other answer up to index count-1. Both ends are asked first and
-# must differ.
+# Last index of a run of 1s that starts at index 0 and is followed only by
+# 0s up to index count-1, or -1 where index 0 answers 0. Index count is taken
+# to answer 0, and neither end is asked ahead: index count-1 only where the
+# bisection reaches it, index 0 only where it ends there. Sixteen codes then
+# cost four trials.
 proc trim::bisect {count trial} {
     if {$count < 2} {
         error "a bisection needs at least two codes, not $count"
     }
     set low 0
-    set high [expr {$count - 1}]
-    set first [answer $trial $low]
-    set last [answer $trial $high]
-    if {$first == $last} {
-        error "the decision is $first at both ends of $count codes, so it does not switch once"
-    }
+    set high $count
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
-        if {[answer $trial $middle] == $first} {
+        if {[answer $trial $middle] == 1} {
             set low $middle
         } else {
             set high $middle
         }
+    }
+    if {$low == 0 && [answer $trial 0] != 1} {
+        return -1
     }
     return $low
 }
@@ -369,11 +370,27 @@ proc trim::decisions {code levels idle} {
 # launches, which must decide 1 and 0. The first launch comes 60 ns in: SMP
 # falls at 10 ns, and the first bottom-plate step then settles for 45 ns,
 # about 15 time constants at ss.
+#
+# The decision is monotone in T, so a code that decided 1 at some level
+# decides 1 above it, and one that decided 0 decides 0 below it. Such a
+# trial is answered from the earlier one without a run (the trip bisection's
+# upper end, above vtrim where the search found the code deciding 1).
 proc trim::trial {code level} {
     variable history
+    variable decided
+    set key [list [dict get $code cur] [dict get $code inv] [dict get $code del]]
+    if {[dict exists $decided $key]} {
+        foreach {known answer} [dict get $decided $key] {
+            if {($answer == 1 && $level >= $known) || ($answer == 0 && $level <= $known)} {
+                return $answer
+            }
+        }
+    }
     set levels [lmap offset $history {expr {$level + $offset}}]
     set found [decisions $code [concat $levels [list $level]] 60e-9]
-    return [judge $code $level $history $levels $found]
+    set answer [judge $code $level $history $levels $found]
+    dict lappend decided $key $level $answer
+    return $answer
 }
 
 # Answer of a trial from its decisions. A code far from the trip point
@@ -411,16 +428,15 @@ proc trim::step {cache code field index} {
     return [dict get $known $key]
 }
 
-# Index of the slowest code of one field that still decides 1 at vtrim.
+# Index of the slowest code of one field that still decides 1 at vtrim. The
+# fastest code of CUR and DEL is the answer of the field before, already
+# known.
 proc trim::field {cache code field} {
-    set count [llength [order $field]]
-    if {[step $cache $code $field 0] != 1} {
+    set index [bisect [llength [order $field]] [list trim::step $cache $code $field]]
+    if {$index < 0} {
         error "trim search: $field [lindex [order $field] 0] with [dict remove $code $field] decides 0, the comparator is too slow for the trim range"
     }
-    if {[step $cache $code $field [expr {$count - 1}]] == 1} {
-        return [expr {$count - 1}]
-    }
-    return [bisect $count [list trim::step $cache $code $field]]
+    return $index
 }
 
 # Trim code whose trip point is just below vtrim: INV at the fastest CUR,

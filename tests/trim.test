@@ -87,30 +87,30 @@ test delay-scale {the starved part scales with the inverse of the current} -body
 # ------------------------------------------------------------------------------
 
 test bisect-falling {finds the last 1 before the 0s} -body {
-    lmap switch {0 1 7 14} {trim::bisect 16 [list step_at $switch 1]}
-} -result {0 1 7 14}
-
-test bisect-rising {finds the last 0 before the 1s} -body {
-    lmap switch {0 5 6 14} {trim::bisect 16 [list step_at $switch 0]}
-} -result {0 5 6 14}
+    lmap switch {0 1 7 14 15} {trim::bisect 16 [list step_at $switch 1]}
+} -result {0 1 7 14 15}
 
 test bisect-odd {works on an odd count} -body {
-    lmap switch {0 2 3 5} {trim::bisect 7 [list step_at $switch 1]}
-} -result {0 2 3 5}
+    lmap switch {0 2 3 5 6} {trim::bisect 7 [list step_at $switch 1]}
+} -result {0 2 3 5 6}
 
-test bisect-cost {asks no more than two ends and log2 of the count} -body {
-    set ::asked 0
-    trim::bisect 16 [list step_at 9 1]
-    expr {$::asked <= 6}
-} -result 1
+test bisect-cost {asks four of sixteen codes, and index 0 only where it ends there} -body {
+    set counts {}
+    foreach switch {-1 0 1 9 14 15} {
+        set ::asked 0
+        trim::bisect 16 [list step_at $switch 1]
+        lappend counts $::asked
+    }
+    set counts
+} -result {5 5 4 4 4 4}
 
-test bisect-constant {fails when the decision never switches} -body {
+test bisect-slow {answers -1 when index 0 answers 0} -body {
+    list [trim::bisect 8 [list listed {0 0 0 0 0 0 0 0}]] [trim::bisect 8 [list step_at -1 1]]
+} -result {-1 -1}
+
+test bisect-constant {answers the last index when every code answers 1} -body {
     trim::bisect 8 [list listed {1 1 1 1 1 1 1 1}]
-} -returnCodes error -match glob -result {the decision is 1 at both ends of 8 codes*}
-
-test bisect-non-monotone {fails on a decision that switches and switches back} -body {
-    trim::bisect 8 [list listed {1 1 0 0 1 1 0 1}]
-} -returnCodes error -match glob -result {the decision is 1 at both ends*}
+} -result 7
 
 test bisect-garbled {fails on an answer that is not 0 or 1} -body {
     trim::bisect 8 [list listed {1 1 1 0.6 0 0 0 0}]
@@ -118,7 +118,7 @@ test bisect-garbled {fails on an answer that is not 0 or 1} -body {
 
 test bisect-missing {fails on an empty answer} -body {
     trim::bisect 8 [list listed {1 1 1}]
-} -returnCodes error -match glob -result {trial 7 answered '', not 0 or 1}
+} -returnCodes error -match glob -result {trial 4 answered '', not 0 or 1}
 
 test bisect-short {fails on fewer than two codes} -body {
     trim::bisect 1 [list step_at 0 1]
@@ -153,6 +153,114 @@ test trip-garbled {fails on an answer that is not 0 or 1} -body {
         expr {$level <= 0.49 ? 0 : ($level >= 0.51 ? 1 : "x")}
     }}]
 } -returnCodes error -match glob -result {trial at 0.5 V answered 'x', not 0 or 1}
+
+# ------------------------------------------------------------------------------
+# Search and trip point against a fake comparator
+# ------------------------------------------------------------------------------
+
+# Fake trial decks: the history decides 1 and 0, and the trial decides 1
+# where T lies above the trip point, which rises 0.1 mV a nanosecond of
+# nominal delay beyond ::budget. Counts the decks in ::runs.
+set ::env(SIGNOFF_VTRIM) 0.5
+proc fake_decisions {code levels idle} {
+    incr ::runs
+    set trip [expr {0.5 + 1e-4 * ([trim::delay $code] - $::budget)}]
+    return [list 1 0 [expr {[lindex $levels end] >= $trip ? 1 : 0}]]
+}
+
+proc faked {script} {
+    rename trim::decisions real_decisions
+    rename fake_decisions trim::decisions
+    set trim::decided [dict create]
+    set ::runs 0
+    set failed [catch {uplevel 1 $script} result options]
+    rename trim::decisions fake_decisions
+    rename real_decisions trim::decisions
+    return -options $options $result
+}
+
+# Expected code by a scan of every field: the slowest INV at the fastest
+# CUR, then the slowest CUR, then the slowest DEL that still decide 1.
+proc scanned {} {
+    set code [dict create cur [lindex [trim::order cur] 0] inv [lindex [trim::order inv] 0] del [lindex [trim::order del] 0]]
+    foreach field {inv cur del} {
+        foreach value [trim::order $field] {
+            set trial [dict replace $code $field $value]
+            if {[trim::delay $trial] > $::budget} {
+                break
+            }
+            dict set code $field $value
+        }
+    }
+    return $code
+}
+
+test search-known {the search finds the scanned code at each delay budget} -body {
+    set wrong {}
+    for {set start 131} {$start <= 628} {incr start 3} {
+        set ::budget [expr {$start + 0.37}]
+        set expected [scanned]
+        if {[dict get $expected del] == 15} {
+            continue
+        }
+        set found [faked {trim::search}]
+        if {$found ne $expected} {
+            lappend wrong $start $found $expected
+        }
+    }
+    set wrong
+} -result {}
+
+test search-cost {the search runs 3 + 4 + 4 decks, and the fastest code where INV ends there} -body {
+    set worst 0
+    for {set start 131} {$start <= 628} {incr start 3} {
+        set ::budget [expr {$start + 0.37}]
+        if {[dict get [scanned] del] == 15} {
+            continue
+        }
+        faked {trim::search}
+        set worst [expr {max($worst, $::runs)}]
+    }
+    set worst
+} -result 12
+
+test search-typical {a search that ends inside every field runs 11 decks} -body {
+    set ::budget 260.0
+    set found [faked {trim::search}]
+    list $found $::runs
+} -result {{cur 11 inv 3 del 1} 11}
+
+test search-slow {a comparator too slow at the fastest code fails} -body {
+    set ::budget 100.0
+    faked {trim::search}
+} -returnCodes error -match glob -result {trim search: inv 0 with cur 15 del 0 decides 0, the comparator is too slow*}
+
+test search-fast {a comparator that decides 1 at the slowest DEL fails} -body {
+    set ::budget 700.0
+    faked {trim::search}
+} -returnCodes error -match glob -result {trim search: code * still decides 1 at vtrim, DEL does not bridge*}
+
+test trial-known {a level above a known 1 or below a known 0 runs no deck} -body {
+    set ::budget 320.0
+    faked {
+        set code {cur 3 inv 3 del 1}
+        set answers [list [trim::trial $code 0.5] [trim::trial $code 0.49]]
+        set before $::runs
+        lappend answers [trim::trial $code 0.502] [trim::trial $code 0.48] [trim::trial $code 0.5]
+        list $answers $before $::runs
+    }
+} -result {{1 0 1 0 1} 2 2}
+
+test trip-search {the trip bisection after a search runs no deck at or above vtrim} -body {
+    set ::budget 260.0
+    faked {
+        set code [trim::search]
+        set searched $::runs
+        set trip [trim::trip 0.492 0.502 0.0001 [list trim::trial $code]]
+        set expected [expr {0.5 + 1e-4 * ([trim::delay $code] - $::budget)}]
+        list [expr {abs($trip - $expected) <= 0.0001}] [expr {$::runs - $searched}]
+    }
+} -result {1 6}
 
 # ------------------------------------------------------------------------------
 # Trial answers
