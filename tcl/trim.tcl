@@ -227,8 +227,12 @@ proc trim::driven {name initial changes} {
 # each rising clock edge. Prints decision<k> (DEC in volts) and top<k> (T at
 # the launch) for each launch.
 #
-# The longest step is 2 ns: with 10 or 20 ns the kit's MOS models stop with
-# 'timestep too small' where the comparator's edge enters the buffer chain.
+# The longest step is 2 ns. With chgtol at 0.1 fC, 5 and 10 ns gave the
+# decisions of 2 ns near the trip point but saved only 5 to 7 % of the Newton
+# iterations, because the edges take nearly all of them, and with no limit (a
+# fiftieth of the run) a fast deck stopped with 'timestep too small' on the
+# LAUNCH buffer. Before chgtol was set, 10 and 20 ns stopped where the
+# comparator's edge enters the buffer chain.
 # At the slow corner the plain Newton run of the operating point fails for
 # many codes, and ngspice then gives up with every node nan; starting from
 # gmin stepping reaches it, so the deck sets noopiter. chgtol is
