@@ -86,14 +86,15 @@ so each launch starts from the same state, whatever the idle time before it.
 At launch the kick device KS lifts F to about VDD - Vtn until the first stage
 has switched, because XMFB alone takes about 100 ns to bring F up.
 
-A buffer pair is a starved inverter loaded by the gate of an NMOS of 2.5 um
-by 1 um, and a minimum inverter that restores the edge. Its starvers (0.3 um
-and 0.15 um wide, 2 um long) sit at the rails with their gates tied on, and
-minimum switches lie between them and the loaded node: 2.6 ns a pair at typ,
-from the DEL 0 and DEL 15 delays of section 8. The first cut's long-channel
-inverter (5 um long) had its channel turning on under the output node, which
-threw that node to 2.1 V and -0.8 V at each edge (design failures, entry
-25). The thin-oxide gate loads leak about 155 nA in power-down at fast
+A buffer pair is a starved inverter loaded by the gate of a thick-oxide NMOS
+of 4.5 um by 2 um, and a minimum inverter that restores the edge. Its
+starvers (0.3 um and 0.15 um wide, 2 um long) sit at the rails with their
+gates tied on, and minimum switches lie between them and the loaded node.
+The first cut's long-channel inverter (5 um long) had its channel turning on
+under the output node, which threw that node to 2.1 V and -0.8 V at each
+edge (design failures, entry 25). A thin-oxide load of 2.5 um by 1 um gave
+2.6 ns a pair at typ (the DEL 0 and DEL 15 delays of section 8, which were
+taken with it), but its gate leaked about 155 nA in power-down at fast
 (entry 26). Each DEL segment has a
 transmission-gate bypass. The flip-flop has a slow output stage (0.5 um long)
 so that DEC outlasts the hold time of the registers clocked by the same edge.

@@ -84,7 +84,7 @@ The following table lists the faults, their fixes and the runs that cover them.
        Budget 250 nA, itemised.
      - powerdown bench (rows powerdown_current and the stretch row), which
        prints each supply's current.
-     - Open, listed: CLK is stopped at the pin, but powerdown_current is 923.1 nA at fast (CI run of f497ed5), 640.7 nA of it leakage of the control's kit cells and about 155 nA the buffer pairs' gate loads (design failures, entry 26).
+     - Open, listed: CLK is stopped at the pin, but powerdown_current is 923.1 nA at fast (CI run of f497ed5), 640.7 nA of it leakage of the control's kit cells and about 155 nA the buffer pairs' thin-oxide gate loads (design failures, entry 26); with thick-oxide loads it is 768.1 nA (``signoff sim`` of the powerdown bench at fast). The control's switched supply is not yet in the netlist.
    * - R6
      - Fifteen CUR input units on T (7.5 um2 of gate) convert their
        nonlinear charge with the signal, about 2.6 LSB rms.

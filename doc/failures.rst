@@ -95,7 +95,8 @@ the wrong side of the trip point. Each field alone is monotone at every
 corner, so the search now bisects INV, then CUR, then DEL, one field at a
 time (comparator datasheet, section 4). The tcltest cases of
 ``tests/trim.test`` check that each field's order is monotone in the nominal
-delay and that the bisection fails on a decision that switches back.
+delay and that the search finds the code of a scan of every field over 166
+fake delay budgets.
 
 8 A 0.2 ns longest step made the converter crawl
 =================================================
@@ -332,6 +333,20 @@ logic_wake deck stopped at fast at every CLK or DEC edge after the release.
 The switched supply is kept out of the netlist until these stops are
 understood.
 
+A later cut, with a header of 2 x 640 um (the drop at fast was 40.7 mV with
+2 x 450 um) and its release decks integrated by the trapezoidal rule at
+chgtol 0.1 fC, met the power-down row with 235.2 nA at fast, and its
+logic_wake bench found no fault at typ, slow or fast (``signoff sim`` of
+each bench, schematic). With gear and the default chgtol every fast release
+had stopped at a falling CLK edge with its nodes at nan, as in entry 25. In
+a clean-clone run of ``.ci/run`` of that cut the control's power run of the
+typical sine bench, still on gear and the default chgtol, stopped the same
+way at 2.5 us, and logic_wake (1314 to 2099 s of analysis a corner) with
+the isolation in every converter deck made one co-simulated conversion cost
+347 to 405 s at fast and slow. That run had not yet started logic_wake
+88 minutes in, so it could not end within CI's two hours. That cut waits for
+a cheaper converter deck.
+
 24 Typical sine run stopped in CI
 =================================
 
@@ -404,8 +419,11 @@ switches made 0.5 um long, adding gate area, the analog share rose to
 323.3 nA, and with the loads made thick-oxide NMOS of the same size it fell
 to 123.3 nA (``signoff sim`` of the powerdown bench at fast, schematic, one
 run each), so the loads leak about 155 nA. A thick-oxide load has less
-capacitance for its area, so the pair must be re-sized to keep its step; the
-change waits for the trim and converter runs it needs.
+capacitance for its area, so each load is now a thick-oxide NMOS of 4.5 um
+by 2 um. With it the powerdown bench gave 768.1 nA at fast, and the trim
+bench trip errors of 0.852, 0.773 and 1.164 mV at typ, slow and fast and
+0.07 to 0.773 mV over the five typical mismatch samples (``signoff sim`` of
+each bench, schematic).
 
 27 Operating point of the hold and weights decks at the slow crossings
 ======================================================================
@@ -421,3 +439,18 @@ weights deck settling residues of 0.0006 and 0.0001 LSB at the two crossings
 with fast passives the hold deck gave 0.0018 LSB before and after the
 change.
 
+28 Longest step under the small chgtol
+======================================
+
+With chgtol at 0.1 fC the longest step of the trial and converter decks was
+tried again, to save CPU. Copies of the trimmed-trip deck at typ and fast,
+run by hand outside signoff with the input stepped by 0.2 mV across the trip
+point, gave the same decisions at 5 and 10 ns as at 2 ns in 20 decks each,
+with 4 to 6 % fewer Newton iterations (``.option acct``). With no limit, one
+of seven fast decks stopped with "timestep too small" on the kit buffer
+that drives LAUNCH, as the latch regenerated. Three co-simulated conversions
+(0.314, 0.707 and 0.5 V) gave the same codes at 1 ns, 2 ns and no limit at
+typ and fast, with 20 to 36 % fewer time points but no clear gain in
+analysis time on a loaded machine; the slow run at 2 ns was ended after
+20 minutes without a result. Most time points and iterations lie on the
+edges, so the 2 ns trial step and the 1 ns converter step are kept.
