@@ -100,9 +100,18 @@ truncation error watches the comparator's few-fF nodes (design failures,
 entry 25). The buffer pairs were redrawn as starved inverters with a gate
 load, because the first cut's long-channel inverters threw their outputs
 past the rails; their thin-oxide gate loads raised the power-down current
-from 750.7 to 923.1 nA at fast (entry 26). The input stage was re-sized for
-gate current and noise, and `make hold` gives 0.067 LSB at fast (comparator
-datasheet, section 4).
+from 750.7 to 923.1 nA at fast (entry 26). The loads are now thick-oxide
+NMOS, with which the powerdown bench gives 768.1 nA at fast and the trim
+bench 0.852, 0.773 and 1.164 mV at typ, slow and fast (`signoff sim`,
+schematic). That change and the cheaper trim search of section 4 came after
+the CI run above. A clean-clone run of `.ci/run` on 2026-12-25 from 10:03
+UTC, of a commit with both changes and the control on its switched supply,
+gave the same trip errors and met function (0.62, 0.96 and 1.32 LSB at typ,
+slow and fast) and static_code_error (0.58, 0.58 and 0.62 LSB), but its
+control power run stopped at typ and the run could not end within two hours,
+so the switched supply is not in the netlist (design failures, entry 23).
+The input stage was re-sized for gate current and noise, and `make hold`
+gives 0.067 LSB at fast (comparator datasheet, section 4).
 
 ## 3 Use
 
@@ -147,7 +156,16 @@ ngspice's analysis time, summed over the runs of the bench.
 | fault outer_nmos_phase | settle, each corner | 3 | - | | | | 4 |
 | Total | | | | | | | about 490 |
 
-One trim search took 419 to 477 s (the benches' `search_cpu_s`), and one
+The trim search bisects each field from its fastest code to one past its
+slowest and asks neither end ahead, so a search runs 11 trial decks instead
+of 14 or 15 and finds the same code (`signoff sim` of the trim bench at typ,
+schematic, after the CI run). A trial whose level lies above one at which the
+same code decided 1 is answered without a run, which removes the upper end
+of the trimmed trip bisection. With chgtol at 0.1 fC a longest step of 5 or
+10 ns in the trial deck saved only 4 to 6 % of the Newton iterations, so the
+2 ns step is kept (design failures, entry 28).
+
+In the CI run, one trim search took 419 to 477 s (the benches' `search_cpu_s`), and one
 co-simulated conversion 143 to 158 s of analysis (`analysis_s_per_conversion`
 of the sine bench), against the 4 minutes and 75 s aimed at. The spec group
 of `signoff run` took 4141 s of wall time and the fault 90 s, and the whole
