@@ -5,16 +5,21 @@
 namespace eval spice {
     variable count 0
 
-    # Charge tolerance of every deck that holds the comparator, 0.1 fC, not
-    # ngspice's 10 fC, which is more than a few-fF gate node holds at full
-    # swing, so the truncation error left the comparator's nodes unwatched.
-    # With 10 fC a fast run accepted a 0.14 ns step in which the decision
-    # flip-flop's slave flipped while the latch regenerated (design failures,
-    # entry 18); at 1 fC a Newton iteration still failed now and then on a
-    # step across an edge of the latch or the reset, and its last iterate,
-    # with nodes at nan, was where the next try began, so the run stopped with
-    # 'timestep too small' (entry 25).
-    variable chgtol 1e-16
+    # Tolerances of every deck that holds the comparator. ngspice bounds the
+    # truncation error of a charge by reltol times the larger of the charge
+    # and chgtol, so a node of a few fF is watched down to reltol * chgtol.
+    # With ngspice's 1e-3 and 10 fC that is 1e-17 C, more than such a node
+    # holds at full swing: a fast run accepted a 0.14 ns step in which the
+    # decision flip-flop's slave flipped while the latch regenerated (design
+    # failures, entry 18), and at 1e-18 C a Newton iteration still failed now
+    # and then on a step across an edge of the latch or the reset, and its
+    # last iterate, with nodes at nan, was where the next try began, so the
+    # run stopped with 'timestep too small' (entry 25). No run stopped at
+    # 1e-20 C. reltol 1e-3 with chgtol 0.01 fC keeps that 1e-20 C and saves
+    # about a quarter of the CPU against the configuration's reltol of 1e-4
+    # with chgtol 0.1 fC, with the same codes at typ, slow and fast and the
+    # chain delays within 0.8 ns (entry 29).
+    variable options {reltol=1e-3 chgtol=1e-17}
 }
 
 # ------------------------------------------------------------------------------
