@@ -454,3 +454,73 @@ typ and fast, with 20 to 36 % fewer time points but no clear gain in
 analysis time on a loaded machine; the slow run at 2 ns was ended after
 20 minutes without a result. Most time points and iterations lie on the
 edges, so the 2 ns trial step and the 1 ns converter step are kept.
+
+29 Converter and trial decks over their CPU budget
+==================================================
+
+With chgtol at 0.1 fC one co-simulated conversion took 143 to 158 s of
+analysis and one trim search 419 to 477 s in the CI run of f497ed5, against
+75 s and 4 minutes. Copies of one sine deck cut to two conversions (0.314 V
+twice at typ; 0.314 and 0.707 V at slow and fast; code CUR 3, INV 3, DEL 1,
+the control co-simulated), run by hand outside signoff with signoff's
+spiceinit, five to eight runs sharing the machine's 8 cores, showed where
+the time goes. Of the 49326 time points at typ, 24131 are steps at the 1 ns
+limit, and a copy with PD held high, in which nothing converts, took 158 s
+of the 334 s of the same deck converting (both at the tolerances chosen
+below). The rest sit within 6 ns after each clock edge, where the control's
+outputs switch the DAC, LAUNCH and DCLK: 20376 steps there were shorter than
+0.1 ns, while the starved chain's slow edges added few points.
+
+| Deck options: changes from the first row, 1 ns longest step unless given | typ | slow | fast | Codes |
+|---|---|---|---|---|
+| benches' reltol 1e-4, chgtol 0.1 fC, gear | 442 to 453 s | 447 s | 404 s | 320, 320; 312, 719; 301, 708 |
+| reltol 1e-3 | 286 s | | | as above |
+| chgtol 10 fC (ngspice's) | 280 s | | | as above |
+| KLU in place of Sparse | 446 s | | | as above |
+| trapezoidal rule | 377 s | | | as above |
+| reltol 1e-3, chgtol 0.01 fC | 334 s | 349 s | 304 s | as above at each corner |
+| reltol 1e-3, chgtol 0.01 fC, trapezoidal | 252 s | 255 s | 227 s | 320, 896 at fast, wrong |
+| reltol 1e-3, chgtol 0.1 fC, trapezoidal | 221 s | | | as above |
+| DAC and LAUNCH bridges with 1 ns edges | 437 s | | | as above |
+| reltol 1e-3, chgtol 0.01 fC, 5 ns step | 185 s | | | 448, 320, wrong |
+| reltol 1e-3, chgtol 0.01 fC, 2 ns step | 195 s | 270 s | 217 s | 312, 587 at slow, wrong |
+| benches' tolerances, 2 ns step | 270 s | 397 s | 352 s | as above at each corner |
+
+The d_cosim delay was twice the longest step in every run. ngspice bounds
+the truncation error of a charge by reltol times the larger of the charge
+and chgtol, so the few-fF nodes whose Newton failures entry 25 traced are
+watched down to reltol times chgtol; reltol 1e-3 with chgtol 0.01 fC keeps
+the 1e-20 C of the benches' pair and loosens only the larger charges. With
+it the time of the comparator's output edge after LAUNCH moved by 0.8 ns at
+most and by 0.3 ns near the trip point, about 0.13 mV of T at the noise
+bench's slope of 2.4 ns/mV, the same at each launch, and every decision and
+code stayed. The trapezoidal rule and the
+longer steps gave wrong codes; the runs with wrong codes showed DEC moving
+at times no clock explains, as in entry 18. 64 trial decks of the trimmed
+code at typ and 32 at fast, with the level stepped by 0.5 mV from 0.470 V,
+all ran through at the new tolerances in 19 to 29 s and 16 to 19 s, where
+five of them at the benches' tolerances, with more runs sharing the
+machine, took 33 to 45 s. The typical code decided 1 at 0.499 V at the new
+tolerances and 0 at the benches'.
+
+The trial decks took the same pair first. ``signoff sim`` of the trim
+bench then gave one search of 11 trial decks in 230 s at typ and 215 s at
+fast, trip errors of 0.383 and 1.008 mV and codes 3, 3, 2 and 7, 3, 0
+(schematic). In a ``signoff run`` of the whole configuration (commit 9bab0bd,
+in its worktree, 2026-12-25 13:12 to 13:56 UTC, nothing else running but the two
+runs of ``make cosim-check``, started 5 minutes later at the lowest
+priority) one search took 206 to
+256 s, but the untrimmed bisection of the fifth mismatch sample at typ
+stopped with "timestep too small" on VREF at 2.0 us, and at typ the noise
+bench's slope launch, a trial deck at a 0.25 ns longest step, found the
+trimmed code 3, 3, 2 deciding 0 at vtrim: at the trial decks' 2 ns step the
+looser reltol moved the trip point by more than the trimmed code's margin.
+The trial decks are therefore back at the benches' tolerances, and only the
+converter decks take reltol 1e-3 with chgtol 0.01 fC (``spice::options`` in
+``tcl/spice.tcl``), with their 1 ns longest step kept. In the same run one
+conversion took 103.1 to 120.6 s of analysis (fast, typ) with every core
+busy, against 143 to 158 s in the CI run of f497ed5, and no converter run
+stopped. Entry 28's reading that the edges take nearly all of the time
+rests on the trial decks' iteration counts, and their longest step was not
+tried again; in the converter decks the 1 ns floor takes about half, and it
+stays for the co-simulation (entry 16).

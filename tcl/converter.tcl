@@ -164,7 +164,7 @@ proc converter::deck {code input power_down stop waveforms step {options {}}} {
 # stored[9] took the new DEC at R3 (codes 768 and 896 for 0.314 and 0.707 V,
 # against 319 and 725 at 1 ns).
 #
-# The tolerances are spice::options (tcl/spice.tcl), as in the trim decks.
+# The tolerances are spice::options (tcl/spice.tcl).
 proc converter::run {name code input power_down stop {step 1e-9}} {
     set waveforms [file join [spice::folder] $name.data]
     file delete $waveforms

@@ -235,8 +235,8 @@ proc trim::driven {name initial changes} {
 # comparator's edge enters the buffer chain.
 # At the slow corner the plain Newton run of the operating point fails for
 # many codes, and ngspice then gives up with every node nan; starting from
-# gmin stepping reaches it, so the deck sets noopiter. The tolerances are
-# spice::options (tcl/spice.tcl), as in the converter decks.
+# gmin stepping reaches it, so the deck sets noopiter. chgtol is
+# spice::chgtol (tcl/spice.tcl).
 proc trim::deck {code levels idle} {
     variable root
     variable sampling
@@ -329,7 +329,7 @@ proc trim::deck {code levels idle} {
         "cdec      dec            0 5f" \
         "" \
         ".save v(dec) v(t)" \
-        ".option noopiter $spice::options" \
+        ".option noopiter chgtol=$spice::chgtol" \
         ".tran 1n [time $stop] 0 2n"]
     set index 0
     foreach rise $rises sample $samples {
