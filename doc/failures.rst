@@ -507,20 +507,38 @@ The trial decks took the same pair first. ``signoff sim`` of the trim
 bench then gave one search of 11 trial decks in 230 s at typ and 215 s at
 fast, trip errors of 0.383 and 1.008 mV and codes 3, 3, 2 and 7, 3, 0
 (schematic). In a ``signoff run`` of the whole configuration (commit 9bab0bd,
-in its worktree, 2026-12-25 13:12 to 13:56 UTC, nothing else running but the two
-runs of ``make cosim-check``, started 5 minutes later at the lowest
-priority) one search took 206 to
+in its worktree, 2026-12-25 13:12 to 13:56 UTC, nothing else running but two runs
+of the cosim_check bench, the command of ``make cosim-check``, started
+5 minutes later at the lowest priority) one search took 206 to
 256 s, but the untrimmed bisection of the fifth mismatch sample at typ
 stopped with "timestep too small" on VREF at 2.0 us, and at typ the noise
 bench's slope launch, a trial deck at a 0.25 ns longest step, found the
 trimmed code 3, 3, 2 deciding 0 at vtrim: at the trial decks' 2 ns step the
 looser reltol moved the trip point by more than the trimmed code's margin.
-The trial decks are therefore back at the benches' tolerances, and only the
-converter decks take reltol 1e-3 with chgtol 0.01 fC (``spice::options`` in
-``tcl/spice.tcl``), with their 1 ns longest step kept. In the same run one
+The trial decks went back to the benches' tolerances, and the converter
+decks kept the new pair, at their 1 ns longest step. In the run above one
 conversion took 103.1 to 120.6 s of analysis (fast, typ) with every core
 busy, against 143 to 158 s in the CI run of f497ed5, and no converter run
-stopped. Entry 28's reading that the edges take nearly all of the time
-rests on the trial decks' iteration counts, and their longest step was not
-tried again; in the converter decks the 1 ns floor takes about half, and it
-stays for the co-simulation (entry 16).
+stopped. In a clean-clone run of ``.ci/run`` of that change (commit cd33611,
+2026-12-25 from 13:57 UTC) the typical sine run, with the code 3, 3, 1 that
+the trial decks at the benches' tolerances found, stopped with "timestep
+too small" at 20.8 us, at a step of 1.25e-21 s, naming DEL3, as in entry 17,
+while the static runs at typ, slow and fast, the wake runs at typ and slow
+and the fast sine run (114.7 s a conversion) ran through with the figures
+of the runs before; the slow sine and fast wake runs were still running
+when that CI run was ended.
+So the looser pair also leaves a Newton iteration at nan now and then, and
+the converter decks are back at the benches' tolerances as well, and no
+deck runs at the pair. The two cosim_check runs at
+the pair were ended unfinished.
+
+What stays for later work: in a converter deck the 1 ns floor takes about
+half of the time and the edges after each clock edge most of the rest,
+while the trapezoidal rule and longer steps gave wrong codes. Entry 28's
+reading that the edges take nearly all of the time rests on the trial
+decks' iteration counts; for the converter decks it does not hold. The
+CPU budget stays open (``signoff/pending``, key cpu_budget).
+
+The mismatch samples of the trim bench no longer bisect the untrimmed trip
+point of the middle code, whose row takes no samples; that saves about nine
+of some 30 trial decks in each of the five samples.

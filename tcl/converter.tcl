@@ -164,11 +164,11 @@ proc converter::deck {code input power_down stop waveforms step {options {}}} {
 # stored[9] took the new DEC at R3 (codes 768 and 896 for 0.314 and 0.707 V,
 # against 319 and 725 at 1 ns).
 #
-# The tolerances are spice::options (tcl/spice.tcl).
+# chgtol is spice::chgtol (tcl/spice.tcl), as in the trim decks.
 proc converter::run {name code input power_down stop {step 1e-9}} {
     set waveforms [file join [spice::folder] $name.data]
     file delete $waveforms
-    set log [spice::run $name [deck $code $input $power_down $stop $waveforms $step $spice::options]]
+    set log [spice::run $name [deck $code $input $power_down $stop $waveforms $step [list chgtol=$spice::chgtol]]]
     return [list $log [spice::waveforms $waveforms]]
 }
 

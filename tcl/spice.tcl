@@ -5,28 +5,16 @@
 namespace eval spice {
     variable count 0
 
-    # Tolerances of the decks that hold the comparator. ngspice bounds the
-    # truncation error of a charge by reltol times the larger of the charge
-    # and chgtol, so a node of a few fF is watched down to reltol * chgtol.
-    # With ngspice's 1e-3 and 10 fC that is 1e-17 C, more than such a node
-    # holds at full swing: a fast run accepted a 0.14 ns step in which the
-    # decision flip-flop's slave flipped while the latch regenerated (design
-    # failures, entry 18), and at 1e-18 C a Newton iteration still failed now
-    # and then on a step across an edge of the latch or the reset, and its
-    # last iterate, with nodes at nan, was where the next try began, so the
-    # run stopped with 'timestep too small' (entry 25). No run stopped at
-    # 1e-20 C.
-    #
-    # The trial decks keep the configuration's reltol of 1e-4 with chgtol at
-    # 0.1 fC. The converter decks, at their 1 ns longest step, take reltol
-    # 1e-3 with chgtol at 0.01 fC, which keeps 1e-20 C, gives the same codes
-    # at typ, slow and fast, moves the chain's delay by 0.8 ns at most and
-    # saves about a quarter of their CPU. At the trial decks' 2 ns step the
-    # same pair stopped one mismatch trial on VREF and moved the trip point
-    # of the noise bench's trimmed code above vtrim at its 0.25 ns step
-    # (entry 29).
+    # Charge tolerance of every deck that holds the comparator, 0.1 fC, not
+    # ngspice's 10 fC, which is more than a few-fF gate node holds at full
+    # swing, so the truncation error left the comparator's nodes unwatched.
+    # With 10 fC a fast run accepted a 0.14 ns step in which the decision
+    # flip-flop's slave flipped while the latch regenerated (design failures,
+    # entry 18); at 1 fC a Newton iteration still failed now and then on a
+    # step across an edge of the latch or the reset, and its last iterate,
+    # with nodes at nan, was where the next try began, so the run stopped with
+    # 'timestep too small' (entry 25).
     variable chgtol 1e-16
-    variable options {reltol=1e-3 chgtol=1e-17}
 }
 
 # ------------------------------------------------------------------------------

@@ -236,7 +236,7 @@ proc trim::driven {name initial changes} {
 # At the slow corner the plain Newton run of the operating point fails for
 # many codes, and ngspice then gives up with every node nan; starting from
 # gmin stepping reaches it, so the deck sets noopiter. chgtol is
-# spice::chgtol (tcl/spice.tcl).
+# spice::chgtol (tcl/spice.tcl), as in the converter decks.
 proc trim::deck {code levels idle} {
     variable root
     variable sampling
