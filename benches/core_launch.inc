@@ -5,6 +5,11 @@
 .param edge   = 1n
 .param launch = 3u
 
+* Charge tolerance of 0.1 fC, as in the converter and trial decks: with
+* ngspice's 10 fC a Newton iteration across a chain edge was left at nan and
+* the slow delay and fast fastest-code decks stopped with 'timestep too small'.
+.option chgtol=1e-16
+
 vdd    vdd 0 {vdd}
 
 * ------------------------------------------------------------------------------

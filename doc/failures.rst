@@ -542,3 +542,19 @@ CPU budget stays open (``signoff/pending``, key cpu_budget).
 The mismatch samples of the trim bench no longer bisect the untrimmed trip
 point of the middle code, whose row takes no samples; that saves about nine
 of some 30 trial decks in each of the five samples.
+
+30 Core decks stopped after the thick-oxide loads
+================================================
+
+In the clean-clone run of ``.ci/run`` of 31bfba1 (2026-12-25, 14:25 to
+15:38 UTC) the drawn core's configuration failed: the core delay deck at
+slow stopped with "timestep too small" at 2.28 us naming a node of the
+buffer chain, and the fastest-code deck at fast at 6.43 us, both at a step
+of 1.25e-21 s. These decks hold the buffer chain, whose pairs took their
+thick-oxide gate loads after the CI run of f497ed5 (entry 26), and they
+still ran at ngspice's chgtol of 10 fC, so a Newton iteration across a
+chain edge was left at nan as in entry 25. The launch include of both decks
+now sets chgtol to 0.1 fC, and ``signoff run signoff/comparator_core.toml``
+in the worktree of 31bfba1 with that change passed DRC, LVS and its fault,
+with core delays of 1129.5, 1274.6 and 1174.8 ns and fastest-code delays of
+524.0, 741.8 and 429.8 ns at typ, slow and fast (extracted layout).
