@@ -231,15 +231,15 @@ about 0.25 V above and below the trial level for two history launches, which
 must decide 1 and 0, and then back at the trial level for the trial launch.
 SMP, LAUNCH, DCLK and the DAC bits come through kit buffers. The charge that
 the input follower takes from T at launch therefore stays on T, as in the
-converter. A search takes 14 or 15 trials and 210 to 470 s of CPU, the larger
-figures with every core busy. It stops with an error when a run fails, when DEC is neither low
+converter. A search takes 11 trials and 355 to 541 s of CPU with every core
+busy (CI run of 31bfba1). It stops with an error when a run fails, when DEC is neither low
 nor high, when a history launch decides wrongly, when a field does not
 switch between its ends or when DEL does not reach the next CUR step.
 
 6 Figures
 ---------
 
-The figures below come from the CI run of f497ed5, 2026-12-25 03:47 UTC
+The figures below come from the CI run of 31bfba1, 2026-12-25 14:25 UTC
 (``signoff run signoff/doudel.toml``), on the schematic (sg13_lv and
 sg13_hv devices with junction areas; the core without wire loads, because
 its layout is drawn). The trim codes are written as CUR, INV, DEL.
@@ -247,11 +247,11 @@ its layout is drawn). The trim codes are written as CUR, INV, DEL.
 =============================== =========================== ==================
 Figure                          Value                       Bench
 =============================== =========================== ==================
-Trip-point error after trim     0.93 mV, 3, 3, 1            trim, typ
-Trip-point error after trim     0.70 mV, 5, 3, 1            trim, slow
-Trip-point error after trim     0.15 mV, 7, 3, 1            trim, fast
-Mismatch samples at typ         0.46 to 1.01 mV             trim, 5 samples
-Untrimmed error, middle code    45.2, 50.4, 72.4 mV         trim, typ, slow, fast
+Trip-point error after trim     0.85 mV, 3, 3, 1            trim, typ
+Trip-point error after trim     0.77 mV, 5, 3, 1            trim, slow
+Trip-point error after trim     1.16 mV, 7, 3, 0            trim, fast
+Mismatch samples at typ         0.07 to 0.77 mV             trim, 5 samples
+Untrimmed error, middle code    46.2, 49.9, 74.3 mV         trim, typ, slow, fast
 Input-referred noise (.noise)   0.589, 0.647, 0.568 LSB     noise, typ, slow, fast
 =============================== =========================== ==================
 
@@ -281,9 +281,10 @@ the input stage 0.135 (MIN 0.085, its bias 0.026, GM with its switch 0.101),
 0.540 LSB in all with a flicker share of 31 % and a slope of 2.39 ns/mV. At
 typ the mirror gives 0.367, the stages 0.327, NBUP 0.175, NBDN 0.155 and the
 input stage 0.132 LSB, 0.560 LSB in all with a flicker share of 33 %. In the
-CI run of f497ed5, without them, the groups at typ were mirror 0.379, stages
+CI run of 31bfba1, without them, the groups at typ were mirror 0.379, stages
 0.351, NBUP 0.189, NBDN 0.165 and input stage 0.132 LSB, and at slow mirror
-0.417, stages 0.390, NBUP 0.196, NBDN 0.178 and input stage 0.151 LSB. The
+0.417, stages 0.390, NBUP 0.196, NBDN 0.178 and input stage 0.151 LSB, as in
+the CI run of f497ed5. The
 stretch line of the specification is 0.3 LSB, which is not met.
 
 7 Notes

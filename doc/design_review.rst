@@ -84,7 +84,7 @@ The following table lists the faults, their fixes and the runs that cover them.
        Budget 250 nA, itemised.
      - powerdown bench (rows powerdown_current and the stretch row), which
        prints each supply's current.
-     - Open, listed: CLK is stopped at the pin, but powerdown_current is 923.1 nA at fast (CI run of f497ed5), 640.7 nA of it leakage of the control's kit cells and about 155 nA the buffer pairs' thin-oxide gate loads (design failures, entry 26); with thick-oxide loads it is 768.1 nA (``signoff sim`` of the powerdown bench at fast). The control's switched supply is not yet in the netlist.
+     - Open, listed: CLK is stopped at the pin, but powerdown_current is 768.1 nA at fast (CI run of 31bfba1), 640.7 nA of it leakage of the control's kit cells; the buffer pairs' thin-oxide gate loads had added about 155 nA until they were made thick-oxide (design failures, entry 26). The control's switched supply is not yet in the netlist.
    * - R6
      - Fifteen CUR input units on T (7.5 um2 of gate) convert their
        nonlinear charge with the signal, about 2.6 LSB rms.
@@ -112,7 +112,7 @@ The following table lists the faults, their fixes and the runs that cover them.
      - Trim search by bisection over a monotone code order; the fewest
        conversions each bench needs; a CPU table of every run.
      - CPU table in the README, against the run times of the CI log.
-     - Open, listed as cpu_budget: with the control co-simulated, 100 to 115 s of analysis a conversion and about 317 core-minutes for the whole run (README, CPU time).
+     - Open, listed as cpu_budget: with the control co-simulated, 172 to 196 s of analysis a conversion and about 523 core-minutes for the whole run (README, CPU time, CI run of 31bfba1).
    * - R9
      - Clock energy of about 27 flip-flops alone gives 1.26 uW at 1.2 MHz,
        over the 1.5 uW line for the logic with data and leakage.
@@ -120,7 +120,7 @@ The following table lists the faults, their fixes and the runs that cover them.
      - DATA and stored-bit registers clock-gated. Logic line taken from the
        kit's Liberty clock energies.
      - sine bench (row power), which prints logic, analog and VREF power.
-     - Met: 2.89 uW at typ in the CI run of f497ed5, the control's transistor run 1.09 uW, analog 1.33 uW and VREF 0.47 uW (README, section 2).
+     - Met: 2.83 uW at typ in the CI run of 31bfba1, the control's transistor run 1.09 uW, analog 1.28 uW and VREF 0.46 uW (README, section 2).
 
 3 Second reading
 ================
@@ -220,7 +220,7 @@ table lists the faults found, with the runs that cover them.
        the header, isolation and detector gave 189.3 nA at fast in the
        powerdown bench, but with it the co-simulated typical sine run stopped
        with 'timestep too small' at 27.4 us, so it is not in the netlist;
-       powerdown_current 923.1 nA at fast (CI run of f497ed5).
+       powerdown_current 768.1 nA at fast (CI run of 31bfba1).
    * - S4
      - VREF behind 10 Ohm with only junctions on it stops the slow runs with
        "timestep too small"; the repeat with abstol 1e-10 A is another
@@ -230,7 +230,7 @@ table lists the faults found, with the runs that cover them.
        repeated with looser tolerances.
      - sine and static benches at slow (rows function, static_code_error).
      - Fixed in the circuit: 1.95 pF of cap_cmim in dac_driver, and no run
-       is repeated. The stops that named VREF were Newton iterations left at nan (design failures, entry 25); with chgtol at 0.1 fC no run of the CI run of f497ed5 stopped. Two recorded runs outside CI that stopped are not rerun (listed as vref_stop).
+       is repeated. The stops that named VREF were Newton iterations left at nan (design failures, entry 25); with chgtol at 0.1 fC no converter or trim run of the CI runs of f497ed5 and 31bfba1 stopped. Two recorded runs outside CI that stopped are not rerun (listed as vref_stop).
    * - S5
      - The trim bench holds T on the 1 kOhm source, so the input device's
        channel charge at launch (about 0.47 mV on a floating top plate) is
@@ -248,7 +248,7 @@ table lists the faults found, with the runs that cover them.
      - The control co-simulated through d_cosim in the converter benches;
        its power from a transistor run driven by the same run's inputs.
      - the CPU table of the README from CI's log; ``make cosim-check``.
-     - Fixed: the control runs in Icarus through d_cosim in the sine, static and wake benches, and one conversion costs 100 to 115 s of analysis with every core busy (CI run). The whole run needs about 317 core-minutes (listed as cpu_budget); make cosim-check is recorded in the logic datasheet, section 9, with its open step dependence (listed as cosim_step).
+     - Fixed: the control runs in Icarus through d_cosim in the sine, static and wake benches, and one conversion costs 172 to 196 s of analysis with every core busy (CI run of 31bfba1). The whole run needs about 523 core-minutes (listed as cpu_budget); make cosim-check is recorded in the logic datasheet, section 9, with its open step dependence (listed as cosim_step).
    * - S7
      - Figures of the results table came from runs that signoff voided, and
        the comparator's delay tables from decks outside the repository.
@@ -324,4 +324,4 @@ table lists the faults found.
        first; no 2 ns step where a run converges without it; faults on the
        shortest bench; the CPU table from CI's log.
      - the README's CPU table.
-     - Measured: one trim search 206 to 272 s and one co-simulated conversion 100 to 115 s with every core busy; 317 core-minutes in all and 42 minutes of wall time for the spec group (CI run); the control's power run has no 2 ns step. Listed as cpu_budget.
+     - Measured: one trim search of 11 trial decks 355 to 541 s and one co-simulated conversion 172 to 196 s with every core busy; 523 core-minutes in all and 69 minutes of wall time for the spec group (CI run of 31bfba1); the control's power run has no 2 ns step. Half of a converter deck's time is spent at its 1 ns step, and looser tolerances, longer steps and the trapezoidal rule either stopped a run or gave wrong codes (design failures, entry 29). Listed as cpu_budget.

@@ -52,7 +52,7 @@ the design failures in `failures.rst` and the review's status in
 ## 2 Results
 
 The figures below are from `signoff run signoff/doudel.toml`, run whole by
-`.ci/run` in a clean clone of commit f497ed5 (2026-12-25, 03:47 to 05:00
+`.ci/run` in a clean clone of commit 31bfba1 (2026-12-25, 14:25 to 15:38
 UTC), on the schematics: sg13_lv and sg13_hv devices with junction areas,
 estimated wire loads outside the comparator core, the control as its
 synthesized cell netlist co-simulated in Icarus with the kit's Liberty
@@ -60,58 +60,58 @@ delays, and its boundary cells at transistor level. The comparator core is
 drawn and extracted (`signoff/comparator_core.toml`), but the converter
 still runs its schematic, which carries no wire loads because LVS refuses
 them (`signoff/pending`, key drawn_comparator_core). None of the figures is
-from the model, which does not exist yet. Every run finished; the result was
-SIGNOFF OPEN, with every failed row in `signoff/pending`. A bench at one
-corner is repeated by `signoff sim signoff/doudel.toml BENCH --corner X`.
+from the model, which does not exist yet. Every run of that configuration
+finished, and its result was SIGNOFF OPEN, with every failed row in
+`signoff/pending`. A bench at one corner is repeated by
+`signoff sim signoff/doudel.toml BENCH --corner X`.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| function_typ, function: code error of a 10 kHz sine at -0.5 dBFS | 3 LSB | 0.76 LSB | 1.24 LSB | 0.72 LSB | sine |
+| function_typ, function: code error of a 10 kHz sine at -0.5 dBFS | 3 LSB | 0.69 LSB | 1.24 LSB | 1.32 LSB | sine |
 | static_code_error: 8 DC inputs | 3 LSB | 0.58 LSB | 0.00 LSB | 0.62 LSB | static |
-| first_conversion: first code after PD against steady state | 2 LSB | 0 LSB | 0 LSB | 2 LSB | wake |
+| first_conversion: first code after PD against steady state | 2 LSB | 0 LSB | 0 LSB | 0 LSB | wake |
 | first_done_complete (project row): premature DONE pulses | 0 | 0 | 0 | 0 | wake |
-| power at 100 kS/s | 5 uW at typ | 2.89 uW | | | sine |
-| powerdown_current, clock running | 500 nA at fast | | | 923.1 nA, not met | powerdown |
-| trip_error after trim | 1.5 mV | 0.93 mV | 0.70 mV | 0.15 mV | trim |
-| trip_error_mismatch, 5 samples at typ | 1.5 mV | 0.46 to 1.01 mV | | | trim |
-| untrimmed trip error, middle code (reported) | | 45.2 mV | 50.4 mV | 72.4 mV | trim |
+| power at 100 kS/s | 5 uW at typ | 2.83 uW | | | sine |
+| powerdown_current, clock running | 500 nA at fast | | | 768.1 nA, not met | powerdown |
+| trip_error after trim | 1.5 mV | 0.85 mV | 0.77 mV | 1.16 mV | trim |
+| trip_error_mismatch, 5 samples at typ | 1.5 mV | 0.07 to 0.77 mV | | | trim |
+| untrimmed trip error, middle code (reported) | | 46.2 mV | 49.9 mV | 74.3 mV | trim |
 | noise_stretch, .noise estimate (stretch) | 0.3 LSB | 0.589 LSB | 0.647 LSB | 0.568 LSB | noise |
 | sampling_settling (project row) | 0.125 LSB | 0.0006 LSB | 0.0005 LSB | 0.004 LSB | settle |
 | sndr, dnl, missing_codes, model_agreement | | not built | | | model |
 | logic_bench, logic_reset, flow rows | | not built | | | rtl, flow |
 
-The power at typ is 2.89 uW: the analog supply 1.33 uW, VREF 0.47 uW and
+The power at typ is 2.83 uW: the analog supply 1.28 uW, VREF 0.46 uW and
 the control's transistor netlist 1.09 uW, run on the CLK, PD and DEC of the
 same conversions, in place of the boundary cells (0.12 uW in the converter
-deck) that stand in for its gates. The trim codes (CUR, INV,
-DEL) were 3, 3, 1 at typ, 5, 3, 1 at slow and 7, 3, 1 at fast, and CUR ran
-from 2 to 5 and DEL from 0 to 3 over the five samples at typ. The planted
-sampling-switch fault was caught. The drawn core's configuration passed DRC,
-LVS and extraction, and its planted layout fault was caught. Its delay at the
-middle code is inside its row at every corner (1130, 1275 and 1175 ns), but
-the fastest code is too slow for the trim to reach half a period on the
-extracted core (525, 743 and 429 ns against at most 346 ns), which stands in
-`signoff/pending`.
+deck) that stand in for its gates. Of the 768.1 nA of power-down current at
+fast, the control's kit cells draw 640.7 nA, the analog supply 123.3 nA and
+VREF 4.1 nA. The trim codes (CUR, INV, DEL) were 3, 3, 1 at typ, 5, 3, 1 at
+slow and 7, 3, 0 at fast, and CUR ran from 2 to 5 and DEL from 0 to 3 over
+the five samples at typ. The planted sampling-switch fault was caught.
+
+In the same CI run the drawn core's configuration failed, because its delay
+decks still ran at ngspice's chgtol and stopped with "timestep too small"
+(design failures, entry 30). With chgtol set in those decks (commit
+1457f03), `signoff run signoff/comparator_core.toml`, run in its worktree
+at 15:38 UTC, passed DRC, LVS,
+extraction and its planted layout fault, and gave core delays at the
+middle code of 1129.5, 1274.6 and 1174.8 ns at typ, slow and fast, inside
+their row. The fastest code is too slow for the trim to reach half a period
+on the extracted core (524.0, 741.8 and 429.8 ns against at most 346 ns),
+which stands in `signoff/pending`.
 
 The runs that stopped with "timestep too small" in earlier CI runs were
 Newton iterations left at nan, from which ngspice starts every shorter try;
-the converter and trim decks now set chgtol to 0.1 fC, so that the
+the converter, trim and core decks set chgtol to 0.1 fC, so that the
 truncation error watches the comparator's few-fF nodes (design failures,
-entry 25). The buffer pairs were redrawn as starved inverters with a gate
-load, because the first cut's long-channel inverters threw their outputs
-past the rails; their thin-oxide gate loads raised the power-down current
-from 750.7 to 923.1 nA at fast (entry 26). The loads are now thick-oxide
-NMOS, with which the powerdown bench gives 768.1 nA at fast and the trim
-bench 0.852, 0.773 and 1.164 mV at typ, slow and fast (`signoff sim`,
-schematic). That change and the cheaper trim search of section 4 came after
-the CI run above. A clean-clone run of `.ci/run` on 2026-12-25 from 10:03
-UTC, of a commit with both changes and the control on its switched supply,
-gave the same trip errors and met function (0.62, 0.96 and 1.32 LSB at typ,
-slow and fast) and static_code_error (0.58, 0.58 and 0.62 LSB), but its
-control power run stopped at typ and the run could not end within two hours,
-so the switched supply is not in the netlist (design failures, entry 23).
-The input stage was re-sized for gate current and noise, and `make hold`
-gives 0.067 LSB at fast (comparator datasheet, section 4).
+entry 25). The buffer pairs are starved inverters with a thick-oxide gate
+load, because thin-oxide loads leaked in power-down (entry 26). A switched
+supply for the control met the power-down row in a first cut (235.2 nA at
+fast, `signoff sim`), but its release bench and the isolation in every
+converter deck made the whole CI run too long, so it is not in the netlist
+(entry 23). The input stage was re-sized for gate current and noise, and
+`make hold` gives 0.067 LSB at fast (comparator datasheet, section 4).
 
 ## 3 Use
 
@@ -147,30 +147,31 @@ ngspice's analysis time, summed over the runs of the bench.
 
 | Bench | Runs at each corner | Corners | Samples | CPU at typ | CPU at slow | CPU at fast | Core-minutes |
 |---|---|---|---|---|---|---|---|
-| sine | trim search, 10 conversions; at typ also the control's transistor run (970 s) | 3 | - | 3068 s | 2152 s | 1968 s | 120 |
-| static | trim search, 8 conversions | 3 | - | 1858 s | 1889 s | 1750 s | 92 |
-| wake | trim search, 6 conversions after three 20 us power-downs | 3 | - | 1844 s | 1896 s | 1714 s | 91 |
-| trim | trim search and two trip bisections | 3 | 1 + 5 at typ | 1088 s, samples 1109 to 1144 s | 1114 s | 1026 s | 148 |
-| noise | trim search, two slope launches, .noise decks | 3 | - | 611 s | 663 s | 585 s | 31 |
-| powerdown, settle | one deck each | 3 | - | 92 s | 77 s | 110 s | 5 |
-| fault outer_nmos_phase | settle, each corner | 3 | - | | | | 4 |
-| Total | | | | | | | about 490 |
+| sine | trim search, 10 conversions; at typ also the control's transistor run (1260 s) | 3 | - | 3785 s | 2673 s | 2358 s | 147 |
+| static | trim search, 8 conversions | 3 | - | 2243 s | 2341 s | 2123 s | 112 |
+| wake | trim search, 6 conversions after three 20 us power-downs | 3 | - | 2271 s | 2316 s | 1913 s | 108 |
+| trim | trim search and two trip bisections; in a sample only the trimmed one | 3 | 1 + 5 at typ | 1247 s, samples 614 to 844 s | 1248 s | 1185 s | 124 |
+| noise | trim search, two slope launches, .noise decks | 3 | - | 522 s | 556 s | 477 s | 26 |
+| powerdown, settle | one deck each | 3 | - | 110 s | 107 s | 136 s | 6 |
+| Total | | | | | | | about 523 |
 
 The trim search bisects each field from its fastest code to one past its
-slowest and asks neither end ahead, so a search runs 11 trial decks instead
-of 14 or 15 and finds the same code (`signoff sim` of the trim bench at typ,
-schematic, after the CI run). A trial whose level lies above one at which the
-same code decided 1 is answered without a run, which removes the upper end
-of the trimmed trip bisection. With chgtol at 0.1 fC a longest step of 5 or
-10 ns in the trial deck saved only 4 to 6 % of the Newton iterations, so the
-2 ns step is kept (design failures, entry 28).
+slowest and asks neither end ahead, so a search runs 11 trial decks, and a
+trial whose level lies above one at which the same code decided 1 is
+answered without a run. In the CI run one search took 355 to 541 s and one
+co-simulated conversion 172 to 196 s of analysis (`search_cpu_s` and
+`analysis_s_per_conversion` of the benches), against the 4 minutes and 75 s
+aimed at. The spec group of `signoff run` took 4142 s of wall time and the
+fault 93 s, and the whole `.ci/run` 72.6 minutes, over the 60 minutes
+allowed. A conversion took 143 to 158 s in the CI run of f497ed5, before
+the buffer pairs took their thick-oxide loads; the cause of the rise was
+not measured.
 
-In the CI run, one trim search took 419 to 477 s (the benches' `search_cpu_s`), and one
-co-simulated conversion 143 to 158 s of analysis (`analysis_s_per_conversion`
-of the sine bench), against the 4 minutes and 75 s aimed at. The spec group
-of `signoff run` took 4141 s of wall time and the fault 90 s, and the whole
-`.ci/run` 72.5 minutes, over the 60 minutes allowed. The drawn core's
-configuration added 436 s of analysis. chgtol at 0.1 fC made the trim
-trials about 2.3 times and the converter decks about 1.4 times slower (hand
-runs, design failures, entry 25). Neither the 240 core-minutes aimed at nor
-the 60 minutes are met (`signoff/pending`, key cpu_budget).
+Half of a converter deck's time goes to steps at its 1 ns limit and most of
+the rest to the few nanoseconds after each clock edge (design failures,
+entry 29). reltol 1e-3 with chgtol at 0.01 fC cut a conversion by about a
+quarter with the same codes at every corner, but stopped the typical sine
+run in a clean-clone CI run, and longer steps or the trapezoidal rule gave
+wrong codes, so the decks keep their tolerances. Neither the 240
+core-minutes aimed at nor the 60 minutes are met (`signoff/pending`, key
+cpu_budget).
