@@ -142,7 +142,8 @@ The control's 1430 kit transistors made 86 % of every Newton iteration of the
 first converter decks, so in the sine, static and wake benches the control
 runs as its cell netlist in Icarus through d_cosim (logic datasheet, section
 9). The table below is taken from the CI run of section 2, with every bench
-sharing the machine's 8 cores and nothing else running; each figure is
+sharing the machine's 8 cores and, for part of it, a build of another
+branch with one lowest-priority run of the core's configuration; each figure is
 ngspice's analysis time, summed over the runs of the bench.
 
 | Bench | Runs at each corner | Corners | Samples | CPU at typ | CPU at slow | CPU at fast | Core-minutes |
@@ -174,4 +175,8 @@ quarter with the same codes at every corner, but stopped the typical sine
 run in a clean-clone CI run, and longer steps or the trapezoidal rule gave
 wrong codes, so the decks keep their tolerances. Neither the 240
 core-minutes aimed at nor the 60 minutes are met (`signoff/pending`, key
-cpu_budget).
+cpu_budget). A later clean-clone run of `.ci/run` of the same benches
+(commit a214b67, 2026-12-25 15:42 to 16:47 UTC, nothing else running) gave
+the same figures with about 447 core-minutes, 149 to 174 s a conversion,
+361 to 463 s a search and 64.6 minutes in all, so the analysis times of
+one run are good to about 15 %.
