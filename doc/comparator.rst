@@ -255,6 +255,9 @@ Untrimmed error, middle code    46.2, 49.9, 74.3 mV         trim, typ, slow, fas
 Input-referred noise (.noise)   0.589, 0.647, 0.568 LSB     noise, typ, slow, fast
 =============================== =========================== ==================
 
+On the extracted core, trip_error fails at every corner, because no trim code
+reaches 0.5 V.
+
 Every corner trims at INV 3, because the input current moves little across
 the corners. The mismatch samples trimmed at CUR 2 to 5 and DEL 0 to 3. In
 the CI run before, with the long-channel buffer pairs and ngspice's default

@@ -6,9 +6,10 @@
 
 doudel is a 10-bit, 100 kS/s successive-approximation ADC hard macro on IHP
 SG13G2 for microcontrollers that duty-cycle their sensing. It draws under 5 uW
-in conversion. Its comparator is a voltage-controlled delay line that draws
-current only while its chain switches, so there is no standing bias to wait
-for, and the first conversion after power-down is valid.
+in conversion at the typical corner. Its comparator is a voltage-controlled
+delay line that draws current only while its chain switches, so there is no
+standing bias to wait for, and the first conversion after power-down is
+valid.
 
 The input is sampled onto the top plate T of a split capacitor DAC. The
 comparator turns T into a delay and a flip-flop decides whether the delay is
@@ -81,6 +82,10 @@ finished, and its result was SIGNOFF OPEN, with every failed row in
 | sndr, dnl, missing_codes, model_agreement | | not built | | | model |
 | logic_bench, logic_reset, flow rows | | not built | | | rtl, flow |
 
+On the drawn comparator core, extracted, static_code_error fails at typ and
+slow and trip_error fails at every corner, because no trim code decides 1 at
+0.5 V. The figures in the table are the schematic core's.
+
 The power at typ is 2.83 uW: the analog supply 1.28 uW, VREF 0.46 uW and
 the control's transistor netlist 1.09 uW, run on the CLK, PD and DEC of the
 same conversions, in place of the boundary cells (0.12 uW in the converter
@@ -88,7 +93,8 @@ deck) that stand in for its gates. Of the 768.1 nA of power-down current at
 fast, the control's kit cells draw 640.7 nA, the analog supply 123.3 nA and
 VREF 4.1 nA. The trim codes (CUR, INV, DEL) were 3, 3, 1 at typ, 5, 3, 1 at
 slow and 7, 3, 0 at fast, and CUR ran from 2 to 5 and DEL from 0 to 3 over
-the five samples at typ. The planted sampling-switch fault was caught.
+the five samples at typ, on the schematic core; they do not hold for the
+drawn core. The planted sampling-switch fault was caught.
 
 In the same CI run the drawn core's configuration failed, because its delay
 decks still ran at ngspice's chgtol and stopped with "timestep too small"
